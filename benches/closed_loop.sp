@@ -1,0 +1,26 @@
+babad closed-loop bandwidth
+
+.include "$ROOT/spice/babad.spice"
+
+vsup vdd 0 {vdd}
+vcm vocm 0 0.6
+vpd pd 0 0
+vsp sp 0 dc 0.75 ac 0.5
+vsn sn 0 dc 0.75 ac -0.5
+rsp sp inp 50
+rsn sn inn 50
+xdut vdd 0 inp inn outp outn vocm pd babad
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save inp inn outp outn
+ac dec 40 1k 1g
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+wrdata ac.txt vod vid
+.endc
+.end

@@ -1,0 +1,250 @@
+BABAD datasheet
+===============
+
+BABAD is a fully differential ADC driver of gain two on IHP SG13G2 sg13_lv devices. It drives 1 pF on each output
+at an output common mode set by vocm, from a source at 0.75 V common mode, and powers down on ``pd``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V, vss is the substrate
+   * - inp, inn
+     - input
+     - differential input, common mode 0.75 V, full scale ±0.25 V at the pins
+   * - outp, outn
+     - output
+     - outp - outn = +2 (inp - inn), 1 pF each
+   * - vocm
+     - input
+     - output common mode, 0.6 V; it feeds one divider (5 uA) and two cascode gates
+   * - pd
+     - input
+     - power-down when high; restored to the vdd level inside, so it may come from a 1.08 V supply
+
+Operation
+---------
+
+In operation the output common mode is held at vocm by the common-mode feedback and the differential output is
+twice the input at the pins. With ``pd`` high the bias lines are clamped, every path from vdd to vss is opened by a
+short-channel device, and the outputs float. Each output then follows the opposite input through Rf and Rin, so the
+differential output in power-down is minus the input. After ``pd`` falls the bias starts in under 70 ns and the
+output settles to 0.1 % of its final value in under 80 ns at every corner.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - rppd, cmim
+   * - typical
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 125 C
+     - wcs
+   * - slow_hot_lowrc
+     - ss
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+
+Results
+-------
+
+Every figure is from the schematic netlists of the four cells (no layout is drawn yet), from one run of
+``signoff run signoff/babad.toml`` on 2026-12-25. The limits are the specification's, except the last three rows,
+which are the project's own. Rows the specification takes on the extracted OTA core (bandwidth, both phase margins,
+noise) are shown on the OTA schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - slow_hot_lowrc
+     - fast_hot
+   * - bandwidth, MHz
+     - >= 20
+     - 72.7
+     - 52.2
+     - 56.2
+     - 88.5
+     - 104.1
+   * - phase margin, differential, deg
+     - >= 60
+     - 74.0
+     - 75.6
+     - 75.7
+     - 71.3
+     - 71.1
+   * - phase margin, common mode, deg
+     - >= 60
+     - 65.4
+     - 67.7
+     - 69.8
+     - 64.3
+     - 63.2
+   * - open-loop gain, dB
+     - >= 60
+     - 63.5
+     - 65.0
+     - 58.7 (missed)
+     - 57.2 (missed)
+     - 59.4 (missed)
+   * - settling to 0.1 %, ns
+     - <= 80
+     - 19.0
+     - 28.8
+     - 24.6
+     - 13.9
+     - 11.7
+   * - gain error, %
+     - <= 0.5
+     - 0.19
+     - 0.15
+     - 0.29
+     - 0.32
+     - 0.30
+   * - wake-up to 0.1 %, ns
+     - <= 500
+     - 51
+     - 70
+     - 77
+     - 67
+     - 41
+   * - input noise at 1 MHz, nV/rtHz
+     - <= 20
+     - 13.2
+     - 12.3
+     - 16.2
+     - 15.2
+     - 14.5
+   * - bias start after release, ns
+     - <= 500
+     - 48
+     - 68
+     - 63
+     - 55
+     - 41
+   * - bias start after a 10 us ramp, ns
+     - <= 500
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - recovery from outputs at 0.1 V, ns
+     - <= 500
+     - 54
+     - 82
+     - 78
+     - 69
+     - 42
+   * - output common-mode error, step, mV
+     - <= 10
+     - 6.9
+     - 6.4
+     - 7.7
+     - 8.2
+     - 6.1
+   * - output common-mode error after wake-up, mV
+     - <= 10
+     - 6.9
+     - 6.4
+     - 2.0
+     - 8.2
+     - 4.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+   * - active supply current at typical
+     - <= 1.5 mA
+     - 1.36 mA
+   * - power-down current at fast_hot
+     - <= 2 uA
+     - 1.82 uA, vdd current plus the current every other source drives into the macro, worst of pd at vdd and at 1.08 V
+   * - input offset sigma, 30 mismatch samples at typical (stretch)
+     - <= 3 mV
+     - 4.56 mV (missed)
+
+The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so the figure is
+zero at every corner. Area is not reported yet, because the OTA core is not drawn.
+
+Plots
+-----
+
+All three are from ``make typical`` on the schematic, drawn by ``tools/plots.py``.
+
+.. image:: plots/step.png
+.. image:: plots/wake.png
+.. image:: plots/loops.png
+
+How each figure is taken
+------------------------
+
+Every bench drives the macro from a 50 Ohm source per side with edges of 1 ns (5 ns on ``pd``), loads each output
+with 1 pF, and takes input figures at the pins. Final values of the step, wake and bias start-up benches come from
+an active operating point at the same corner. A run that ends outside the band of that point reports the whole
+record length, and an operating point that carries no bias current is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - method
+   * - closed_loop
+     - .ac, -3 dB of (outp - outn) / (inp - inn) against its low-frequency value
+   * - loop_dm
+     - double injection between the feedback network and the OTA inputs, differential, at zero and at full-scale
+       input; the lower margin and the lower gain, the gain as (outp - outn) over the OTA input in the closed loop
+   * - loop_cm
+     - double injection at the OTA outputs, common mode; the output common mode returns both through the CMFB and
+       through the feedback network, and both paths start there
+   * - step
+     - .tran of a -0.25 V to +0.25 V step at the pins; settling from the start of the input edge to the last exit
+       from 0.1 % of the final value; gain error from operating points at both ends
+   * - wake
+     - .tran of a pd release with +0.25 V held at the pins, and again with both outputs held at 0.1 V until the
+       release
+   * - noise
+     - .noise at 1 MHz with noiseless source resistors, divided by the gain from the pins at 1 MHz
+   * - supply
+     - .tran, active, then power-down with pd at vdd and with pd at 1.08 V
+   * - bias_start
+     - .tran of a bench mirror of vbn after a pd release and after a 10 us supply ramp from zero
+   * - offset
+     - .tran to a settled output at zero input, half the differential output, 30 mismatch samples

@@ -1,0 +1,216 @@
+import os
+import sys
+
+import numpy as np
+
+from meas.core import (
+    MeasureError,
+    bandwidth_3db,
+    column,
+    gain_error_pct,
+    input_noise_nv,
+    loop_gain,
+    lowest,
+    phase_margin,
+    read_table,
+    settling_time,
+    slew_rate,
+    unity_frequency,
+)
+
+SETTLE_FRACTION = 1e-3
+BIAS_FRACTION = 1e-2
+WAKE_LIMIT = 500e-9
+
+
+def load(folder, name, *vectors):
+    path = os.path.join(folder, name)
+    table = read_table(path)
+    return [table["scale"]] + [column(table, vector, path) for vector in vectors]
+
+
+def single(folder, name, *vectors):
+    """Values of an operating point written as one row."""
+    values = load(folder, name, *vectors)[1:]
+    return [float(np.real(value[0])) for value in values]
+
+
+def falling_edge(time, control):
+    """Time at which a control signal that starts high first falls through half its high level."""
+    high = control[0]
+    if high < 0.5:
+        raise MeasureError("control signal does not start high")
+    below = np.nonzero(control < high / 2)[0]
+    if len(below) == 0:
+        raise MeasureError("control signal never falls")
+    return time[below[0]]
+
+
+def closed_loop(folder):
+    frequency, vod, vid = load(folder, "ac.txt", "vod", "vid")
+    response = vod / vid
+    return {"bw_mhz": bandwidth_3db(frequency, response) / 1e6,
+            "gain_lf": abs(response[0])}
+
+
+def double_injection(folder, prefix):
+    frequency, return_voltage, forward_voltage = load(folder, f"{prefix}_v.txt", "va", "vb")
+    _, return_current, forward_current = load(folder, f"{prefix}_i.txt", "ia", "ib")
+    return frequency, loop_gain(return_voltage, forward_voltage, return_current, forward_current)
+
+
+def loop_dm(folder):
+    margins, crossovers, gains = [], [], []
+    for prefix in ("dm_zero", "dm_full"):
+        frequency, loop = double_injection(folder, prefix)
+        margin, crossover = phase_margin(frequency, loop)
+        margins.append(margin)
+        crossovers.append(crossover)
+        # the current run is the closed loop itself, excited at the feedback node
+        _, ota_input, vod = load(folder, f"{prefix}_i.txt", "vb", "vod")
+        gains.append(vod / ota_input)
+    return {"pm_deg": lowest(margins),
+            "a0_db": 20 * np.log10(lowest(abs(gain[0]) for gain in gains)),
+            "crossover_mhz": lowest(crossovers) / 1e6,
+            "gbw_mhz": unity_frequency(frequency, gains[0]) / 1e6}
+
+
+def loop_cm(folder):
+    frequency, loop = double_injection(folder, "cm")
+    margin, crossover = phase_margin(frequency, loop)
+    return {"pm_deg": margin, "crossover_mhz": crossover / 1e6, "t0_db": 20 * np.log10(abs(loop[0]))}
+
+
+def step(folder):
+    vod_high, vid_high, cm_high = single(folder, "op_high.txt", "vod", "vid", "vcm_err")
+    vod_low, vid_low, cm_low = single(folder, "op_low.txt", "vod", "vid", "vcm_err")
+    _, _, cm_zero = single(folder, "op_zero.txt", "vod", "vid", "vcm_err")
+    time, vod, vid = load(folder, "tran.txt", "vod", "vid")
+
+    # the input edge starts where the pins leave their low level
+    start = time[np.nonzero(vid > vid_low + 0.01 * (vid_high - vid_low))[0][0]]
+    settle = settling_time(time, vod, vod_high, SETTLE_FRACTION * abs(vod_high), start)
+    if settle is None:
+        print("note: the step output ends outside the band of its operating point", file=sys.stderr)
+        settle = time[-1] - start
+
+    slew = slew_rate(time, vod, vod_low, vod_high)
+    return {"settle_ns": settle * 1e9,
+            "gain_error_pct": gain_error_pct(vid_high, vod_high, vid_low, vod_low),
+            "vcm_err_mv": max(abs(cm_high), abs(cm_low), abs(cm_zero)) * 1e3,
+            "slew_vus": slew / 2 / 1e6}
+
+
+def wake_settling(folder, name, final):
+    time, vod, pd, vcm_err = load(folder, name, "vod", "pd", "vcm_err")
+    release = falling_edge(time, pd)
+    settle = settling_time(time, vod, final, SETTLE_FRACTION * abs(final), release)
+    if settle is None:
+        print(f"note: {name} ends outside the band of the active operating point", file=sys.stderr)
+        settle = time[-1] - release
+    at_limit = np.interp(release + WAKE_LIMIT, time, vcm_err)
+    return settle, at_limit
+
+
+def wake(folder):
+    (final,) = single(folder, "op_ref.txt", "vod")
+    settle, cm_error = wake_settling(folder, "wake.txt", final)
+    recover, _ = wake_settling(folder, "recover.txt", final)
+    return {"settle_ns": settle * 1e9, "recover_ns": recover * 1e9, "vcm_err_mv": abs(cm_error) * 1e3}
+
+
+def noise(folder):
+    _, onoise = load(folder, "noise.txt", "onoise_spectrum")
+    _, vod, vid = load(folder, "gain.txt", "vod", "vid")
+    return {"vin_nv": input_noise_nv(float(np.real(onoise[0])), vod[0] / vid[0])}
+
+
+def window_mean(time, signal, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"too few points between {begin} and {end}")
+    return float(np.mean(signal[inside]))
+
+
+def delivered(ivdd, pins):
+    """Current taken from vdd and from every other source that drives current into the macro.
+
+    A pin current that flows out of the macro came from vdd and is already counted there.
+    """
+    return ivdd + sum(np.maximum(current, 0.0) for current in pins)
+
+
+def supply(folder):
+    time, ivdd, ivocm, ipd, iinp, iinn, pd = load(folder, "supply.txt", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    windows = {"active": (0.7e-6, 0.95e-6, 0.0), "pd_vdd": (2.3e-6, 2.5e-6, vdd), "pd_low": (3.8e-6, 4.0e-6, min(vdd, 1.08))}
+    for name, (begin, end, level) in windows.items():
+        seen = window_mean(time, pd, begin, end)
+        if not abs(seen - level) < 0.02:
+            raise MeasureError(f"pd is {seen:.3f} V in window {name}, not {level:.3f} V")
+    active = window_mean(time, ivdd, *windows["active"][:2])
+    total = delivered(ivdd, (ivocm, ipd, iinp, iinn))
+    down = [window_mean(time, total, *windows[name][:2]) for name in ("pd_vdd", "pd_low")]
+    return {"idd_ma": active * 1e3, "ipd_ua": max(down) * 1e6}
+
+
+def bias_start(folder):
+    (reference,) = single(folder, "bias_ref.txt", "iprobe")
+    if reference < 1e-6:
+        raise MeasureError(f"reference operating point carries {reference:.3g} A: the bias is not running")
+    band = BIAS_FRACTION * reference
+
+    time, current, pd = load(folder, "release.txt", "iprobe", "pd")
+    release = falling_edge(time, pd)
+    released = settling_time(time, current, reference, band, release)
+    if released is None:
+        print("note: the bias current ends outside 1 % of the active operating point after release", file=sys.stderr)
+        released = time[-1] - release
+
+    time, current, vdd = load(folder, "ramp.txt", "iprobe", "vdd")
+    ramp_end = time[np.nonzero(vdd >= vdd.max() * (1 - 1e-6))[0][0]]
+    powered = settling_time(time, current, reference, band, ramp_end)
+    if powered is None:
+        print("note: the bias current ends outside 1 % of the active operating point after the ramp", file=sys.stderr)
+        powered = time[-1] - ramp_end
+    return {"release_ns": released * 1e9, "power_on_ns": powered * 1e9}
+
+
+def offset(folder):
+    time, vod = load(folder, "tran.txt", "vod")
+    return {"vos_mv": window_mean(time, vod, time[-1] - 50e-9, time[-1]) / 2 * 1e3}
+
+
+BENCHES = {
+    "closed_loop": closed_loop,
+    "loop_dm": loop_dm,
+    "loop_cm": loop_cm,
+    "step": step,
+    "wake": wake,
+    "noise": noise,
+    "supply": supply,
+    "bias_start": bias_start,
+    "offset": offset,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,310 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from meas import post
+from meas.core import (
+    MeasureError,
+    bandwidth_3db,
+    gain_error_pct,
+    input_noise_nv,
+    loop_gain,
+    lowest,
+    phase_margin,
+    read_table,
+    settling_time,
+    slew_rate,
+    unity_frequency,
+)
+
+FREQUENCY = np.logspace(2, 10, 3000)
+
+
+def first_order(gain, corner, frequency=FREQUENCY):
+    return gain / (1 + 1j * frequency / corner)
+
+
+@pytest.mark.parametrize("corner", [20e6, 35e6])
+def test_bandwidth_of_a_single_pole(corner):
+    assert bandwidth_3db(FREQUENCY, first_order(2.0, corner)) == pytest.approx(corner, rel=0.01)
+
+
+def test_bandwidth_needs_a_fall():
+    with pytest.raises(MeasureError):
+        bandwidth_3db(FREQUENCY, np.full(len(FREQUENCY), 2.0))
+
+
+def two_pole_loop(dc_gain, first, second):
+    s = 2j * math.pi * FREQUENCY
+    return dc_gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def expected_margin(dc_gain, first, second):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = dc_gain / math.sqrt((1 + (middle / first) ** 2) * (1 + (middle / second) ** 2))
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second)), low
+
+
+@pytest.mark.parametrize("second", [30e6, 120e6])
+def test_phase_margin_of_two_poles(second):
+    margin, crossover = phase_margin(FREQUENCY, two_pole_loop(1000.0, 30e3, second))
+    expected, expected_crossover = expected_margin(1000.0, 30e3, second)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, -two_pole_loop(1000.0, 30e3, 100e6))
+
+
+def test_phase_margin_needs_a_crossover():
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, np.full(len(FREQUENCY), 0.5 + 0j))
+
+
+def solved_loop(gain, return_impedance, forward_impedance):
+    """Node voltages and branch currents of an amplifier loop solved by nodal analysis for both injections."""
+    admittance = 1 / forward_impedance + (1 + gain) / return_impedance
+    # voltage run: v_forward - v_return = 1 across the series source
+    forward_voltage = (1 / return_impedance) / admittance
+    return_voltage = forward_voltage - 1
+    # current run: 1 A into the joined node
+    node = 1 / admittance
+    forward_current = node / forward_impedance
+    return_current = node * (1 + gain) / return_impedance
+    return return_voltage, forward_voltage, return_current, forward_current
+
+
+@pytest.mark.parametrize("output_ohm", [50.0, 5e3])
+def test_double_injection_recovers_the_loaded_loop(output_ohm):
+    s = 2j * math.pi * FREQUENCY
+    gain = 2000 / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 3e8)))
+    return_impedance = output_ohm + 1 / (s * 1e-12)
+    forward_impedance = 1 / (1 / 2e3 + s * 1e-12)
+    measured = loop_gain(*solved_loop(gain, return_impedance, forward_impedance))
+    true = gain * forward_impedance / (return_impedance + forward_impedance)
+    assert np.allclose(measured, true, rtol=1e-9)
+
+
+def exponential_step(final, tau, start=50e-9, initial=0.0):
+    time = np.linspace(0, 400e-9, 40001)
+    response = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, response
+
+
+@pytest.mark.parametrize("final, initial", [(0.5, -0.5), (-0.5, 0.5)])
+@pytest.mark.parametrize("tau", [5e-9, 9e-9])
+def test_settling_of_an_exponential(final, initial, tau):
+    time, response = exponential_step(final, tau, initial=initial)
+    band = 1e-3 * abs(final)
+    expected = tau * math.log(abs(final - initial) / band)
+    assert settling_time(time, response, final, band, 50e-9) == pytest.approx(expected, rel=0.005)
+
+
+def test_settling_counts_from_the_start_given():
+    time, response = exponential_step(0.5, 5e-9, start=100e-9, initial=-0.5)
+    early = settling_time(time, response, 0.5, 5e-4, 50e-9)
+    late = settling_time(time, response, 0.5, 5e-4, 100e-9)
+    assert early - late == pytest.approx(50e-9, rel=1e-3)
+
+
+def test_settling_is_none_when_the_record_ends_outside_the_band():
+    time, response = exponential_step(0.5, 5e-9, initial=-0.5)
+    assert settling_time(time, response, 0.6, 5e-4, 50e-9) is None
+
+
+def test_settling_start_must_be_inside_the_record():
+    time, response = exponential_step(0.5, 5e-9)
+    with pytest.raises(MeasureError):
+        settling_time(time, response, 0.5, 5e-4, 1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_error_in_either_order(order):
+    points = [(0.25, 0.4975), (-0.25, -0.4975)][::order]
+    (high_in, high_out), (low_in, low_out) = points
+    assert gain_error_pct(high_in, high_out, low_in, low_out) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_gain_error_cancels_offset():
+    assert gain_error_pct(0.25, 0.51, -0.25, -0.49) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_error_needs_two_points():
+    with pytest.raises(MeasureError):
+        gain_error_pct(0.25, 0.5, 0.25, 0.5)
+
+
+def test_input_noise_divides_by_the_gain():
+    assert input_noise_nv(30e-9, 2.0) == pytest.approx(15.0)
+    assert input_noise_nv(30e-9, -1.5 + 2j) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("noise, gain", [(0.0, 2.0), (-1e-9, 2.0), (1e-8, 0.0)])
+def test_input_noise_refuses_nonsense(noise, gain):
+    with pytest.raises(MeasureError):
+        input_noise_nv(noise, gain)
+
+
+def test_lowest_in_both_orders():
+    assert lowest([61.0, 72.0]) == 61.0
+    assert lowest([72.0, 61.0]) == 61.0
+    with pytest.raises(MeasureError):
+        lowest([])
+
+
+def test_unity_frequency_of_an_integrator():
+    assert unity_frequency(FREQUENCY, 1e8 / (1j * FREQUENCY)) == pytest.approx(1e8, rel=0.01)
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{number:.9e}" for number in row) + "\n")
+
+
+def test_read_table_joins_complex_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    write_table(path, ["frequency", "vod", "vod", "vid"], [[1e3, 1.0, -2.0, 0.5], [1e4, 0.5, -1.0, 0.5]])
+    table = read_table(path)
+    assert table["vod"][0] == pytest.approx(1.0 - 2.0j)
+    assert table["vid"][1] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("text", ["", "time vod\n", "time vod\n1e-9 abc\n", "time vod\n1e-9 1 2\n", "time vod\n1 nan\n"])
+def test_read_table_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "absent.txt")
+
+
+def wake_folder(folder, output, final=0.5):
+    time = np.linspace(0, 1.4e-6, 14001)
+    pd = np.where(time < 100e-9, 1.2, 0.0)
+    for name in ("wake.txt", "recover.txt"):
+        write_table(folder / name, ["time", "vod", "pd", "vcm_err"],
+                    np.column_stack([time, output(time), pd, np.zeros_like(time)]))
+    write_table(folder / "op_ref.txt", ["vod", "vod"], [[final, final]])
+
+
+def test_wake_of_a_working_driver(tmp_path):
+    wake_folder(tmp_path, lambda t: np.where(t < 100e-9, -0.25, 0.5 - 0.75 * np.exp(-(t - 100e-9) / 20e-9)))
+    figures = post.wake(str(tmp_path))
+    assert figures["settle_ns"] == pytest.approx(20 * math.log(0.75 / 5e-4), rel=0.01)
+
+
+def test_a_driver_that_never_wakes_fails_the_wake_limit(tmp_path):
+    # the output stays at its power-down value, which is then constant to the end of the record
+    wake_folder(tmp_path, lambda t: np.full_like(t, -0.25))
+    figures = post.wake(str(tmp_path))
+    assert figures["settle_ns"] > 500
+    assert figures["recover_ns"] > 500
+
+
+def bias_folder(folder, current, reference=20e-6):
+    time = np.linspace(0, 1.1e-6, 5501)
+    pd = np.where(time < 100e-9, 1.2, 0.0)
+    write_table(folder / "release.txt", ["time", "iprobe", "pd"], np.column_stack([time, current(time), pd]))
+    ramp = np.linspace(0, 11e-6, 5501)
+    vdd = np.minimum(ramp / 10e-6, 1.0) * 1.2
+    write_table(folder / "ramp.txt", ["time", "iprobe", "vdd"],
+                np.column_stack([ramp, current(ramp - 9.9e-6), vdd]))  # rises from the end of the ramp
+    write_table(folder / "bias_ref.txt", ["iprobe", "iprobe"], [[reference, reference]])
+
+
+def test_bias_start_time_of_a_running_bias(tmp_path):
+    bias_folder(tmp_path, lambda t: np.where(t < 100e-9, 0.0, 20e-6 * (1 - np.exp(-(t - 100e-9) / 30e-9))))
+    figures = post.bias_start(str(tmp_path))
+    assert figures["release_ns"] == pytest.approx(30 * math.log(100), rel=0.02)
+    assert figures["power_on_ns"] == pytest.approx(30 * math.log(100), rel=0.02)
+
+
+def test_a_bias_stuck_at_zero_fails(tmp_path):
+    bias_folder(tmp_path, lambda t: np.full_like(t, 1e-9))
+    figures = post.bias_start(str(tmp_path))
+    assert figures["release_ns"] > 500
+    assert figures["power_on_ns"] > 500
+
+
+def test_a_stuck_reference_is_refused(tmp_path):
+    bias_folder(tmp_path, lambda t: np.full_like(t, 1e-9), reference=1e-9)
+    with pytest.raises(MeasureError):
+        post.bias_start(str(tmp_path))
+
+
+def test_post_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "closed_loop"]) == 1
+    assert "measure error" in capsys.readouterr().err
+
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(3, 9, 601)
+    response = first_order(2.0, 30e6, frequency)
+    vid = np.full(len(frequency), 0.5)
+    write_table(tmp_path / "ac.txt", ["frequency", "vod", "vod", "vid", "vid"],
+                np.column_stack([frequency, (response * vid).real, (response * vid).imag, vid, 0 * vid]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "closed_loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["bw_mhz"]) == pytest.approx(30.0, rel=0.01)
+
+
+def test_delivered_current_counts_each_path_once():
+    ivdd = np.array([1.5e-6])
+    # 0.4 uA leaves through each input into the source: it came from vdd
+    assert post.delivered(ivdd, (np.array([-0.4e-6]), np.array([-0.4e-6]))) == pytest.approx(1.5e-6)
+    # the source drives 10 uA into each input toward vss: it adds
+    assert post.delivered(ivdd, (np.array([10e-6]), np.array([10e-6]))) == pytest.approx(21.5e-6)
+
+
+def supply_folder(folder, vdd=1.32, leak=1e-6):
+    time = np.linspace(0, 4e-6, 4001)
+    pd = np.where(time < 1e-6, 0.0, np.where(time < 2.5e-6, vdd, 1.08))
+    ivdd = np.where(time < 1e-6, 1.2e-3, leak)
+    source = np.where(time < 1e-6, 0.0, 2e-7)
+    zero = np.zeros_like(time)
+    write_table(folder / "supply.txt", ["time", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd"],
+                np.column_stack([time, ivdd, zero, zero, source, source, pd]))
+
+
+def test_supply_windows(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    supply_folder(tmp_path)
+    figures = post.supply(str(tmp_path))
+    assert figures["idd_ma"] == pytest.approx(1.2)
+    assert figures["ipd_ua"] == pytest.approx(1.4)
+
+
+def test_supply_refuses_a_wrong_pd_level(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    supply_folder(tmp_path, vdd=1.32)
+    with pytest.raises(MeasureError):
+        post.supply(str(tmp_path))
+
+
+@pytest.mark.parametrize("initial, final", [(-0.5, 0.5), (0.5, -0.5)])
+def test_slew_of_a_ramp_in_either_direction(initial, final):
+    time = np.linspace(0, 100e-9, 10001)
+    # a 1 V move at 50 V/us, from 10 ns to 30 ns
+    signal = initial + (final - initial) * np.clip((time - 10e-9) / 20e-9, 0, 1)
+    assert slew_rate(time, signal, initial, final) == pytest.approx(50e6, rel=0.01)
+
+
+def test_slew_needs_a_step():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        slew_rate(time, np.zeros_like(time), 0.0, 0.0)
