@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the driver, with its cause and its fix. Unless an entry says
-otherwise, it was found and checked in ngspice on the netlisted schematics.
+Each entry is a design failure met while building the driver, with its cause and its fix. Every figure is from
+ngspice on the netlisted schematics. Where an entry names a bench of the sign-off configuration, the figure is from
+that bench; the others are from block testbenches run while sizing, which are not kept in the repository.
 
 OTA
 ---
