@@ -10,8 +10,9 @@ DEVICES := build/xschem/devices/nmos_lv.sym build/xschem/devices/pmos_lv.sym
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset
+CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist generated schematics gmid predict typical test pytest signoff clean
+.PHONY: all netlist generated schematics gmid predict typical crossings test pytest signoff clean
 
 all: netlist gmid
 
@@ -48,6 +49,12 @@ predict: netlist gmid
 # the whole driver at the typical corner, one bench after the other
 typical: netlist
 	@for bench in $(BENCHES); do signoff sim signoff/babad.toml $$bench --corner typical || exit 1; done
+
+# every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log
+crossings: netlist
+	@for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off' || exit 1; \
+	done; done | tee build/crossings.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -204,6 +204,75 @@ noise) are shown on the OTA schematic.
 The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so the figure is
 zero at every corner. Area is not reported yet, because the OTA core is not drawn.
 
+Crossings of the ranges
+-----------------------
+
+Outside the five corners the ranges of the specification also cross. ``make crossings`` runs every bench but the
+mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from that run on 2026-12-25, on
+the schematic. It is a record and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.08 V, -40 C, bcs
+     - ff, 1.32 V, 125 C, wcs
+     - ff, 1.32 V, -40 C, wcs
+     - ff, 1.08 V, 125 C, bcs
+   * - bandwidth, MHz
+     - 81.5
+     - 65.4
+     - 60.6
+     - 94.8
+   * - phase margin, differential, deg
+     - 71.4
+     - 76.0
+     - 76.5
+     - 71.7
+   * - phase margin, common mode, deg
+     - 61.3
+     - 69.5
+     - 68.1
+     - 65.8
+   * - open-loop gain, dB
+     - 64.3
+     - 60.1
+     - 65.7
+     - 54.6 (missed)
+   * - settling, ns
+     - 22.9
+     - 20.9
+     - 24.2
+     - 13.2
+   * - gain error, %
+     - 0.17
+     - 0.28
+     - 0.15
+     - 0.42
+   * - wake-up, ns
+     - 59
+     - 51
+     - 49
+     - 65
+   * - output common-mode error, mV
+     - 6.8
+     - 5.4
+     - 3.3
+     - 13.0 (missed)
+   * - noise, nV/rtHz
+     - 11.5
+     - 15.5
+     - 11.8
+     - 14.9
+   * - power-down current, uA
+     - 0.002
+     - 1.82
+     - 0.011
+     - 1.75
+
+Fast devices at 1.08 V and 125 C are the worst case for the open-loop gain and the output common mode, which no
+corner of the specification holds.
+
 Plots
 -----
 

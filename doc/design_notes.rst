@@ -42,9 +42,32 @@ Flicker noise of the short pair
 
 Open-loop gain at the hot corners (open)
    The cascoded first stage and the second stage give 63.5 dB at typical but 57.2 dB at slow_hot_lowrc, 58.7 dB at
-   slow_hot and 59.4 dB at fast_hot, against 60 dB. At 1.08 V and 125 C the load's source-drain voltage equals the
-   second stage's source-gate voltage, only about 0.36 V, and each output sees Rf (4 kOhm) to the virtual ground.
-   The static gain error stays at 0.32 % at most. No fix has been tried yet.
+   slow_hot and 59.4 dB at fast_hot (``loop_dm``), against 60 dB. At ss and 125 C the NMOS stack (tail, pair,
+   cascode) sits within 10 to 30 mV of saturation, and the only way to give it room is a lower second-stage VSG,
+   which starves the load at fast_hot, where the load's source-drain voltage equals that VSG (about 0.36 V). With
+   the high output at 0.85 V and 1.08 V the second-stage PMOS also drops into triode, which costs about 2 dB at full
+   scale. The second-stage PMOS width cannot simply grow, because in power-down it leaks into the floating outputs
+   and on through the feedback network, which is half of the power-down current and scales with its W/L. A PMOS
+   cascode on the loads does not fit without a level shift before the second stage.
+
+   Eight attempts were run with the sign-off benches on resized netlists (a0 at slow_hot / slow_hot_lowrc /
+   fast_hot, in dB):
+
+   #. load 180/1 with a matching diode: 59.3 / 58.1 / 60.3, common-mode margin 58.8 deg
+   #. second stage 600/0.4: 60.6 / 59.4 / 59.1, power-down 2.43 uA
+   #. as 2 with the load at L = 0.6 um: 59.9 / 59.1 / 59.8, power-down 2.43 uA
+   #. load ratio 1.5, second stage 800/0.4, sink cascodes 300/0.13: 62.1 / 61.3 / 60.9, power-down 2.98 uA
+   #. load ratio 1.33, second stage unchanged: 58.8 / 57.5 / 60.7
+   #. as 5 with the second stage 800/0.4 behind a 600/0.13 source switch: 61.6 / 60.7 / 60.8, power-down 2.36 uA,
+      because the switch's own off-current at ff and 125 C matches the leakage that it should block
+   #. load ratio 1.33, second stage 500/0.5: 60.2 / 59.1 / 61.2, power-down 1.93 uA
+   #. load ratio 1.2 (diode 100/1), tail 98.8/0.5, second stage 500/0.5: 60.3 / 59.2 / 61.5, power-down 1.93 uA,
+      worst bandwidth 33 MHz, worst settling 51 ns, and without its nulling resistor the differential loop still
+      kept 64 deg, so the resistor no longer mattered to the margin
+
+   None meets every row, and the last one trades 0.11 uA of the power-down reserve and 19 MHz of bandwidth for the
+   gain, so the first cut was kept. Less leakage elsewhere in power-down would let the second stage widen (attempt 4
+   meets the gain), and a level-shifted second stage would make room for a cascoded load.
 
 Common-mode path through the feedback network
    The output common mode returns to the OTA inputs through Rf as well as through the CMFB. With the finite output

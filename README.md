@@ -84,7 +84,9 @@ Two commands do all the set-up on a fresh machine:
 | `make typical` | netlists the cells and runs every bench of the whole driver at the typical corner, printing its figures |
 | `make test` | builds everything from source (schematics from their device tables, xschem netlists, gm/ID tables), runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs what it uses and calls `make test`. `make predict` writes `build/predict/report.md`, the
+`.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
+ranges of the specification cross outside its five corners, as a record that gates nothing (one miss there, listed
+in `signoff/pending`). `make predict` writes `build/predict/report.md`, the
 stage-equation predictions of `model/predict.py` against the schematic at typical with a 15 % goal. `python3
 tools/plots.py` redraws the plots in `doc/plots` from the runs that `make typical` leaves.
 
@@ -98,4 +100,5 @@ tools/plots.py` redraws the plots in `doc/plots` from the runs that `make typica
 | `meas/` | the measurements that the benches' post scripts make (settling, double injection, gain error, noise, start-up) |
 | `model/gmid.py`, `model/predict.py` | gm/ID tables from ngspice sweeps, and the stage-equation predictions |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `sweeps/crossings.toml` | the four crossing corners for `make crossings` |
 | `tests/` | pytest of the measurements and of rppd noise, and the planted fault |
