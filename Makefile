@@ -50,11 +50,13 @@ predict: netlist gmid
 typical: netlist
 	@for bench in $(BENCHES); do signoff sim signoff/babad.toml $$bench --corner typical || exit 1; done
 
-# every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log
+# every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log; it runs
+# them all and exits non-zero if any run missed a row or gave no figure
 crossings: netlist
-	@for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
-	  signoff sim sweeps/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off' || exit 1; \
-	done; done | tee build/crossings.log
+	@status=0; : >build/crossings.log; \
+	for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner >>build/crossings.log 2>&1 || status=1; \
+	done; done; grep -v '^Not a sign-off' build/crossings.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

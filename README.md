@@ -85,8 +85,8 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | builds everything from source (schematics from their device tables, xschem netlists, gm/ID tables), runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
-ranges of the specification cross outside its five corners, as a record that gates nothing (one miss there, listed
-in `signoff/pending`). `make predict` writes `build/predict/report.md`, the
+ranges of the specification cross outside its five corners, as a record outside CI. It runs every bench there and exits non-zero while
+a row is missed (one is, listed in `signoff/pending`). `make predict` writes `build/predict/report.md`, the
 stage-equation predictions of `model/predict.py` against the schematic at typical with a 15 % goal. `python3
 tools/plots.py` redraws the plots in `doc/plots` from the runs that `make typical` leaves.
 
