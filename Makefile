@@ -5,27 +5,17 @@ PYTHON ?= python3
 
 CELLS := babad_ota babad_cmfb babad_bias babad_fb
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-GENERATED := $(CELLS:%=build/generated/%.sch)
 DEVICES := build/xschem/devices/nmos_lv.sym build/xschem/devices/pmos_lv.sym
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist generated schematics gmid predict typical crossings test pytest signoff clean
+.PHONY: all netlist layout rules gmid predict typical crossings analysis test pytest signoff clean
 
-all: netlist gmid
+all: netlist layout gmid
 
 netlist: $(NETLISTS)
-
-# the schematics are typed out from the device tables in xschem/generate
-schematics:
-	@for cell in $(CELLS); do $(PYTHON) xschem/generate/$$cell.py xschem || exit 1; done
-
-generated: $(GENERATED)
-
-build/generated/%.sch: xschem/generate/%.py xschem/generate/schematic.py
-	$(PYTHON) $< build/generated
 
 $(DEVICES): tools/junction_symbols.sh
 	sh tools/junction_symbols.sh build/xschem/devices
@@ -37,6 +27,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(DEVICES)
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@" >&2; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "missing symbol in $@" >&2; exit 1; }
 
+# the OTA core, drawn with the kit's Magic generators; Magic leaves EXTBlock out of the rppd
+layout: build/layout/babad_ota.gds
+
+build/layout/babad_ota.gds: layout/babad_ota.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+# the project's own measurement of LU.b and the wide-metal spacing on the drawn core; both always run
+rules: layout
+	@status=0; \
+	$(PYTHON) tools/rule_latchup.py build/layout/babad_ota.gds || status=1; \
+	$(PYTHON) tools/rule_wide_metal.py build/layout/babad_ota.gds || status=1; \
+	exit $$status
+
 gmid: build/gmid/tables.json
 
 build/gmid/tables.json: model/gmid.py
@@ -47,24 +53,31 @@ predict: netlist gmid
 	@cat build/predict/report.md
 
 # the whole driver at the typical corner, one bench after the other
-typical: netlist
+typical: netlist layout
 	@for bench in $(BENCHES); do signoff sim signoff/babad.toml $$bench --corner typical || exit 1; done
 
 # every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log; it runs
 # them all and exits non-zero if any run missed a row or gave no figure
-crossings: netlist
+crossings: netlist layout
 	@status=0; : >build/crossings.log; \
 	for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner >>build/crossings.log 2>&1 || status=1; \
 	done; done; grep -v '^Not a sign-off' build/crossings.log; exit $$status
 
+# the stage gain and power-down branch tables of the design notes, on the schematics, outside ci
+analysis: netlist
+	@for corner in slow_hot slow_hot_lowrc fast_hot ff_low_hot; do \
+	  signoff sim sweeps/analysis.toml stages --corner $$corner --schematic --out build/analysis/stages_$$corner || exit 1; \
+	done
+	signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic --out build/analysis/power_down
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist generated
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist generated gmid pytest predict signoff
+test: netlist layout rules gmid pytest predict signoff
 
 clean:
 	rm -rf build

@@ -1,5 +1,10 @@
 babad closed-loop bandwidth
 
+* the three schematic blocks, for the configuration that lists the drawn ota
+* alone; where the blocks are listed, the sign-off command drops these copies
+.include "$ROOT/build/xschem/babad_bias.spice"
+.include "$ROOT/build/xschem/babad_cmfb.spice"
+.include "$ROOT/build/xschem/babad_fb.spice"
 .include "$ROOT/spice/babad.spice"
 
 vsup vdd 0 {vdd}

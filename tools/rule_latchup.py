@@ -1,0 +1,133 @@
+"""Measure latch-up rule LU.b of SG13G2 on a GDS: the largest distance from N+ active in the p-well to a ptap."""
+
+import argparse
+import math
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+
+import klayout.db as db
+
+LIMIT = 20.0
+CIRCLE_POINTS = 512
+
+
+class RuleError(Exception):
+    pass
+
+
+def kit_layers():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set")
+    path = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+    if not os.path.isfile(path):
+        raise RuleError(f"{path} is missing")
+    layers = {}
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source and "/" in source:
+            layer, datatype = source.split("@")[0].split("/")
+            layers[name] = (int(layer), int(datatype))
+    return layers
+
+
+def read_top(path, cell_name):
+    if not os.path.isfile(path):
+        raise RuleError(f"no such file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuleError(f"cannot read {path}: {error}") from None
+    if cell_name:
+        top = layout.cell(cell_name)
+        if top is None:
+            raise RuleError(f"no cell {cell_name} in {path}")
+    else:
+        tops = list(layout.each_top_cell())
+        if len(tops) != 1:
+            raise RuleError(f"{path} has {len(tops)} top cells, pick one with --cell")
+        top = layout.cell(tops[0])
+    return layout, top
+
+
+def check_mapping(layout, top, kit):
+    known = set(kit.values())
+    unknown = sorted(
+        (info.layer, info.datatype)
+        for index, info in zip(layout.layer_indexes(), layout.layer_infos())
+        if not top.bbox_per_layer(index).empty() and (info.layer, info.datatype) not in known
+    )
+    if unknown:
+        listed = ", ".join(f"{layer}/{datatype}" for layer, datatype in unknown)
+        raise RuleError(f"layers not in the SG13G2 layer table: {listed}")
+
+
+def shapes(layout, top, kit, name):
+    index = layout.find_layer(*kit[name])
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def uncovered(nplus, ties, radius):
+    # the polygon is inscribed in the circle, so the figure errs high, by under 1 nm at 20 um
+    circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), CIRCLE_POINTS)
+    return nplus - ties.minkowski_sum(circle)
+
+
+def measure(path, cell_name):
+    kit = kit_layers()
+    layout, top = read_top(path, cell_name)
+    check_mapping(layout, top, kit)
+
+    # derived layers as the kit defines them
+    activ = shapes(layout, top, kit, "Activ.drawing")
+    psd = shapes(layout, top, kit, "pSD.drawing")
+    nsd_block = shapes(layout, top, kit, "nSD.block")
+    nwell = shapes(layout, top, kit, "NWell.drawing")
+    pwell_block = shapes(layout, top, kit, "PWell.block")
+    if activ.is_empty():
+        raise RuleError("Activ holds no shape")
+    pwell = db.Region(top.bbox()) - nwell - pwell_block
+    nplus = (activ - psd - nsd_block) & pwell
+    ties = activ & psd & pwell
+    if ties.is_empty():
+        raise RuleError("no substrate tie (P+ Activ outside NWell)")
+    if nplus.is_empty():
+        raise RuleError("no N+ Activ outside NWell to measure")
+
+    # bisect on the radius that covers every N+ point
+    # every N+ point is measured here, whereas the kit's deck flags an N+ area only when no part of it is in reach
+    box = nplus.bbox() + ties.bbox()
+    low, high = 0, int(math.hypot(box.width(), box.height()) / math.cos(math.pi / CIRCLE_POINTS)) + 2
+    farthest = nplus.bbox().center()
+    while high - low > 1:
+        middle = (low + high) // 2
+        left = uncovered(nplus, ties, middle)
+        if left.is_empty():
+            high = middle
+        else:
+            low, farthest = middle, next(left.each()).bbox().center()
+    return high * layout.dbu, high <= round(LIMIT / layout.dbu), farthest.to_dtype(layout.dbu)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="top cell, needed when the file has more than one")
+    args = parser.parse_args()
+    try:
+        distance, passed, place = measure(args.gds, args.cell)
+    except RuleError as error:
+        print(f"LU.b: error: {error}", file=sys.stderr)
+        return 2
+    verdict = "pass" if passed else "VIOLATION"
+    print(f"LU.b: N+ Activ to ptap at most {distance:.3f} um, limit {LIMIT:.1f} um, "
+          f"farthest point at ({place.x:.3f}, {place.y:.3f}) um, {verdict}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
