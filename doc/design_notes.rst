@@ -69,6 +69,95 @@ Open-loop gain at the hot corners (open)
    gain, so the first cut was kept. Less leakage elsewhere in power-down would let the second stage widen (attempt 4
    meets the gain), and a level-shifted second stage would make room for a cascoded load.
 
+Open-loop gain, stage by stage
+   The tables below are from ``signoff sim sweeps/analysis.toml stages --corner CORNER --schematic`` on the
+   schematics of the first cut, wire estimates included. The loop stays closed and is excited by a current at the
+   feedback nodes, as in ``loop_dm``, so the totals equal that bench's a0 to 0.01 dB. Full scale is +0.25 V at the
+   pins, with the high output near 0.85 V on the plus side. Conductances are per side in uS. The rest at the output
+   is gm11 over the second-stage gain less the two device terms, which is the feedback network (Rf to the virtual
+   ground) and the CMFB sense dividers.
+
+   ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
+   corner, input    first   second  total   load M7+M9  pair M1, M3  M11       sink    rest    gm11
+                    dB      dB      dB      uS          uS           uS        uS      uS      mS
+   ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
+   typical, zero    40.2    24.1    64.2    18.3        13.4         76        32      258     5.87
+   typical, full    40.1    23.4    63.5    17.5        13.6         142       23      260     5.78
+   slow_hot, zero   37.4    23.5    60.9    17.8        20.7         85        40      231     5.29
+   slow_hot, full   37.2    21.5    58.7    16.7        22.8         264       27      233     5.20
+   slow_hot_lowrc,  37.2    22.9    60.1    20.7        24.4         103       49      281     6.01
+   zero
+   slow_hot_lowrc,  36.8    20.5    57.2    19.3        28.2         360       34      290     5.90
+   full
+   fast_hot, zero   35.7    24.5    60.2    42.2        20.2         84        48      282     6.95
+   fast_hot, full   35.6    23.8    59.4    38.3        20.6         138       35      283     6.89
+   ff, 1.08 V,      34.3    23.5    57.9    39.6        28.7         114       49      282     6.68
+   125 C, zero
+   ff, 1.08 V,      33.9    20.7    54.6    35.1        32.5         423       34      300     6.56
+   125 C, full
+   ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
+
+   The devices of the plus side at full scale (vds less the model's vdss, gm and gds):
+
+   ================ =============== =============== =============== =============== ===============
+   corner           M1 pair         M3 cascode      M7 load         M11 second      M17 sink
+   ================ =============== =============== =============== =============== ===============
+   typical          130 mV, 3.49    102 mV, 3.49    274 mV, 1.70    209 mV, 6.44    17 mV, 7.13
+                    mS, 330 uS      mS, 179 uS      mS, 17.5 uS     mS, 142 uS      mS, 502 uS
+   slow_hot         29 mV, 3.22     13 mV, 2.80     229 mV, 1.48    40 mV, 5.63     7 mV, 5.96
+                    mS, 413 uS      mS, 207 uS      mS, 16.7 uS     mS, 264 uS      mS, 532 uS
+   slow_hot_lowrc   20 mV, 3.70     5 mV, 3.18      233 mV, 1.65    28 mV, 6.36     0 mV, 6.77
+                    mS, 485 uS      mS, 249 uS      mS, 19.3 uS     mS, 360 uS      mS, 651 uS
+   fast_hot         145 mV, 4.21    105 mV, 3.76    124 mV, 1.89    278 mV, 7.44    25 mV, 7.70
+                    mS, 457 uS      mS, 217 uS      mS, 38.3 uS     mS, 138 uS      mS, 601 uS
+   ff, 1.08 V,      -7 mV, 4.07     17 mV, 3.64     133 mV, 1.85    19 mV, 6.99     17 mV, 7.48
+   125 C            mS, 624 uS      mS, 256 uS      mS, 35.1 uS     mS, 423 uS      mS, 612 uS
+   ================ =============== =============== =============== =============== ===============
+
+   What limits each stage:
+
+   * Second stage, every corner: the feedback network. Rf to the virtual ground and the sense dividers take 230 to
+     300 uS, against 76 to 114 uS of M11 and 32 to 49 uS of the cascoded sink at zero input, so even ideal devices
+     would leave gm11 times 4 kOhm, about 27 dB. At full scale M11 of the high side comes within 19 to 40 mV of
+     its saturation voltage at 1.08 V, its gds rises three to four times, and the stage loses 2 to 3 dB. That is
+     the largest single loss at slow_hot, slow_hot_lowrc and the ff, 1.08 V, 125 C crossing.
+   * First stage at ss and 125 C: the pair and its cascode. M1 and M3 sit 5 to 30 mV above their saturation
+     voltage, so the cascode gives only 13 times instead of 20 and the pair side (22.8 to 28.2 uS) outweighs the
+     load.
+   * First stage at ff: the load. At fast_hot the room for M7 is 0.37 V and it runs at gm/gds 40 to 50, so the load
+     (38 to 47 uS) takes twice the conductance of the pair side. A cascode on the load does not fit there (finding
+     16 of the design review).
+
+Power-down current, branch by branch
+   From ``signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic`` on the same schematics. The
+   macro is active for 1 us and then held in power-down, first with pd at vdd (1.32 V) and then at 1.08 V. Each
+   device that meets vdd is read at the end of both holds. The two holds differ by at most 10 nA in any branch (the keeper M2 of the pd level restorer).
+   The total from vdd is 1.823 uA.
+
+   ======================================== ============ =============================================
+   branch                                   current nA   set by
+   ======================================== ============ =============================================
+   second stage M11 + M12, into the outputs 1010         M11 and M12 themselves (300/0.3, gate at vdd),
+                                                         about 0.8 uA leaves through Rf and Rin to the
+                                                         input pins and the rest through the sinks
+   vcmfb pull-up MPU into the DDA pairs     333          DDA footers MFA and MFB (36/0.13), whose drains
+                                                         sit at 0.66 V while the pairs' gates follow the
+                                                         outputs at 0.75 V
+   first-stage pull-ups M9 + M10            252          the cascodes M3 and M4 (240/1), with the tail
+                                                         switch M6 lifting their source to 0.17 V
+   bias K = 8 mirror M25                    38           M25 itself (64.5/0.5)
+   bias pdb inverter M8                     27           M8 itself (2/0.13)
+   bias M15, M18                            16 + 16      M15 and M18 themselves
+   OTA divider switch M19, sink bias M20    15 + 15      the switches themselves
+   CMFB divider switches, three             28           the switches themselves (1/0.13)
+   CMFB reference diode MDREF               10           MDREF itself
+   bias M2, M4, M6, M23 and the rest        25           each device itself
+   ======================================== ============ =============================================
+
+   M11 and M12 are more than half of the current. Every added um of second-stage width costs about 1.7 nA at fast_hot,
+   and the power-down reserve (0.18 uA) is worth about 100 um, a third of today's width. The next largest share is
+   the vcmfb pull-up, whose path through the DDA pairs a stacked DDA footer would cut.
+
 Common-mode path through the feedback network
    The output common mode returns to the OTA inputs through Rf as well as through the CMFB. With the finite output
    impedance of the tail, that path is positive feedback with a loop gain near 25 at typical. With the loop opened
@@ -136,6 +225,59 @@ Output common mode 175 mV high
 Load ratio of 3 and the common-mode margin
    With a load ratio of 3 the higher sense gain left the common-mode margin at 58.5 deg at fast_hot. The ratio of 2
    gives 63.2 deg.
+
+Layout
+------
+
+The OTA core is drawn by ``layout/babad_ota.tcl`` with the kit's Magic device generators. The entries below are
+traps met while drawing it. Each was found by the kit's DRC deck or by the LVS match in ``signoff run
+signoff/babad_ota.toml --only drc,lvs``.
+
+Generator cells drawn at the origin
+   The kit's MOS generator resets the box to the origin, so devices drawn in the top cell landed on each other.
+   Each device is now a cell of its own, placed with ``getcell``.
+
+Rows offset by the top contact
+   With a top gate contact and no bottom one, the generator places the device 0.095 um below its cell origin, and
+   straps drawn from the nominal row line missed the stripes. The strap bands are taken from that offset.
+
+Notched gate bar (M2.b)
+   The generator's Metal2 gate bar has notches between its via pads, and every strap drawn to it failed the Metal2
+   space. The bar is filled over its whole span in the top cell.
+
+Small pads (M1.d, M2.d)
+   With separate gates the pair's gate pads and an unconnected rppd terminal pad fell below the minimum metal area.
+   Both were grown.
+
+Labels on generator metal
+   A label on metal that belongs to a device cell does not make a port of the top cell, so vbp and vcmfb were
+   missing in the LVS match. Every port label now sits on top-cell metal.
+
+rppd without EXTBlock
+   Magic writes rppd without the EXTBlock layer (111/0), so the kit's decks see no resistor there.
+   ``layout/extblock.py`` adds it as the resistor's poly grown by 0.18 um, which is Magic's own output rule for that
+   layer.
+
+Schematics
+----------
+
+The four cells were first typed out from device tables as grids of labelled devices, and are now drawn by hand.
+The netlists that xschem writes from the drawn cells were compared with those of the typed-out cells, sorted device
+line by device line with every net and parameter: babad_fb (14 lines), babad_cmfb (40) and babad_bias (31) are
+equal, and babad_ota (36) differs only by its five wire estimates, which the drawn core replaces. The closed-loop
+bandwidth at typical moved from 72.65 MHz to 71.51 MHz on the OTA schematic without those estimates.
+
+Wire name lost
+   A wire's own ``lab`` attribute does not name its net in xschem 3.4.7, and the netlist came out with ``net1`` for
+   ``first_p``, which the benches probe. Every named internal net carries a ``lab_wire`` label.
+
+Pin order of the netlist
+   ``*.PININFO`` follows the order of the pin instances in the schematic file while ``.subckt`` follows the symbol.
+   The pin instances are kept in port order.
+
+Kit setting of the shell
+   Run by hand with the machine's default kit setting, xschem loads another kit's paths and finds no device symbol.
+   The Makefile sets ``PDK=ihp-sg13g2`` for every call.
 
 Testbenches
 -----------

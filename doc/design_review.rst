@@ -135,3 +135,64 @@ first circuit with the bench named in the last column.
        wake-up limit, and held to 10 mV.
      - project rows ``output_cm_step`` and ``output_cm_wake``; the first CMFB left the output common mode 175 mV
        high at typical while gain, settling and both margins passed
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first circuit had run, with the gain repair, the offset, the controller and the
+drawn core. These cases were found by hand calculation against the project's gm/ID tables and the measured
+operating point, and by reading the plan and the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A PMOS cascode on the first-stage loads does not fit at fast_hot. The load's VSG is 0.51 V there, where it
+       runs at gm/ID 6.6 and saturates near 0.30 V, while the room between vdd and the first-stage output is
+       0.374 V. At gm/ID 15 the load takes ten times its width and moves the vcmfb pole from 49 MHz to 17 MHz.
+     - serious
+     - No load cascode. The gain repair starts from a stage-by-stage gain table at the hot cases and a
+       branch-by-branch power-down table at fast_hot, and each candidate is read at fast_hot and slow_hot_lowrc at
+       full scale.
+     - both tables in the design notes (``sweeps/analysis.toml``, benches ``stages`` and ``power_down``);
+       ``loop_dm.a0_db`` at every corner and at the ff, 1.08 V, 125 C crossing (``make crossings``)
+   * - 17
+     - A larger input pair for offset runs at a lower VGS (47 mV lower at 2.5 times the width), so the tail node
+       rises while the cascode gate holds the pair's drain. At slow_hot the pair is only 10 to 30 mV above
+       saturation, so it would fall into triode, the state that once gave 42.5 dB.
+     - serious
+     - The pair grows only where the slow_hot_lowrc operating point keeps it 30 mV above saturation with the
+       gain met. The pair is not grown, and the offset stays a listed stretch row.
+     - the stage table at slow_hot_lowrc (M1 20 mV above saturation at full scale); ``offset.vos_mv``
+   * - 18
+     - If ready were cleared by en directly, an en low pulse of 8 ns between two clock edges would clear ready
+       while neither synchroniser flop sees it, so pd never moves and ready stays low with a settled driver. The
+       controller was also to run only in Icarus, not inside the transistor runs.
+     - serious
+     - ready is a register, cleared on the edge at which the synchronised en raises pd and set by a saturating
+       counter. The bench adds en pulses of 0.4, 1 and 1.6 clock periods of both polarities at several phases, and
+       the wake bench takes pd from the synthesised controller at every corner.
+     - not built yet: the controller, its bench and the wake bench with the controller are listed in
+       ``signoff/pending``
+   * - 19
+     - With the drawn OTA as the simulated netlist, a fault patch that changes only the schematic no longer reaches
+       the simulation. A halved tail mirror cannot fail the model's bandwidth either, because the model is refitted
+       to the faulted blocks.
+     - serious
+     - An OTA fault changes the schematic and the layout script alike, and its build remakes the layout. The model
+       fault goes into a block that stays schematic and moves a parameter that the model takes from it.
+     - the fault entry of the missing nulling resistor, which patches the schematic and the layout script and
+       fails ``phase_margin_dm`` on the extracted core; the model fault is listed with the model
+   * - 20
+     - A divider that biases a new PMOS cascode gate, opened only at vdd, still conducts about 22 uA at bcs and
+       1.32 V in power-down.
+     - moderate
+     - Every new bias string is opened in power-down so that no path from vdd to vss conducts, and each new switch
+       is sized for the power-down reserve. No new string was added.
+     - ``supply.ipd_ua`` at fast_hot

@@ -268,8 +268,8 @@ def schematic_figures(config):
     """Figures of the typical corner from the benches, as the sign-off command's design runs print them."""
     figures = {}
     for bench in sorted({bench for bench, _ in SIMULATED.values()}):
-        result = subprocess.run(["signoff", "sim", config, bench, "--corner", "typical"], capture_output=True,
-                                text=True)
+        command = ["signoff", "sim", config, bench, "--corner", "typical", "--schematic"]
+        result = subprocess.run(command, capture_output=True, text=True)
         line = next((line for line in result.stdout.splitlines() if line.startswith(f"{bench} typical:")), None)
         if line is None:
             raise PredictError(f"bench {bench} printed no figures:\n{result.stdout}{result.stderr}")
