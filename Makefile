@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist layout rules gmid predict typical crossings analysis test pytest signoff clean
+.PHONY: all netlist layout rules gmid predict typical crossings analysis pictures test pytest signoff clean
 
 all: netlist layout gmid
 
@@ -70,6 +70,10 @@ analysis: netlist
 	  signoff sim sweeps/analysis.toml stages --corner $$corner --schematic --out build/analysis/stages_$$corner || exit 1; \
 	done
 	signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic --out build/analysis/power_down
+
+# the schematic and layout pictures of doc/plots, outside ci
+pictures: layout
+	sh tools/pictures.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests

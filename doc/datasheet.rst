@@ -36,7 +36,7 @@ In operation the output common mode is held at vocm by the common-mode feedback 
 twice the input at the pins. With ``pd`` high the bias lines are clamped, every path from vdd to vss is opened by a
 short-channel device, and the outputs float. Each output then follows the opposite input through Rf and Rin, so the
 differential output in power-down is minus the input. After ``pd`` falls the bias starts in under 70 ns and the
-output settles to 0.1 % of its final value in under 80 ns at every corner.
+output settles to 0.1 % of its final value in under 90 ns at every corner.
 
 Conditions
 ----------
@@ -78,10 +78,10 @@ Conditions
 Results
 -------
 
-Every figure is from the schematic netlists of the four cells (no layout is drawn yet), from one run of
-``signoff run signoff/babad.toml`` on 2026-12-25. The limits are the specification's, except the last three rows,
-which are the project's own. Rows the specification takes on the extracted OTA core (bandwidth, both phase margins,
-noise) are shown on the OTA schematic.
+Every figure is from one run of ``.ci/run`` on a fresh clone (``signoff run`` on ``signoff/babad.toml`` and
+``signoff/babad_ota.toml``, 2026-12-25). The OTA core is the extracted layout, with capacitance only, and the CMFB,
+the bias generator and the feedback network are schematics. The limits are the specification's, except the last
+three rows, which are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -95,24 +95,24 @@ noise) are shown on the OTA schematic.
      - fast_hot
    * - bandwidth, MHz
      - >= 20
-     - 72.7
-     - 52.2
-     - 56.2
-     - 88.5
-     - 104.1
+     - 73.5
+     - 52.8
+     - 56.8
+     - 89.6
+     - 105.2
    * - phase margin, differential, deg
      - >= 60
-     - 74.0
-     - 75.6
-     - 75.7
-     - 71.3
-     - 71.1
+     - 73.5
+     - 75.1
+     - 75.2
+     - 70.7
+     - 70.5
    * - phase margin, common mode, deg
      - >= 60
-     - 65.4
-     - 67.7
-     - 69.8
-     - 64.3
+     - 65.2
+     - 67.5
+     - 69.5
+     - 64.1
      - 63.2
    * - open-loop gain, dB
      - >= 60
@@ -123,11 +123,11 @@ noise) are shown on the OTA schematic.
      - 59.4 (missed)
    * - settling to 0.1 %, ns
      - <= 80
-     - 19.0
-     - 28.8
-     - 24.6
-     - 13.9
-     - 11.7
+     - 18.4
+     - 27.8
+     - 24.0
+     - 16.2
+     - 11.0
    * - gain error, %
      - <= 0.5
      - 0.19
@@ -137,11 +137,11 @@ noise) are shown on the OTA schematic.
      - 0.30
    * - wake-up to 0.1 %, ns
      - <= 500
-     - 51
-     - 70
-     - 77
-     - 67
-     - 41
+     - 56
+     - 79
+     - 86
+     - 76
+     - 46
    * - input noise at 1 MHz, nV/rtHz
      - <= 20
      - 13.2
@@ -152,10 +152,10 @@ noise) are shown on the OTA schematic.
    * - bias start after release, ns
      - <= 500
      - 48
-     - 68
-     - 63
-     - 55
-     - 41
+     - 64
+     - 67
+     - 60
+     - 43
    * - bias start after a 10 us ramp, ns
      - <= 500
      - 0
@@ -165,11 +165,11 @@ noise) are shown on the OTA schematic.
      - 0
    * - recovery from outputs at 0.1 V, ns
      - <= 500
-     - 54
-     - 82
+     - 59
+     - 90
+     - 88
      - 78
-     - 69
-     - 42
+     - 46
    * - output common-mode error, step, mV
      - <= 10
      - 6.9
@@ -199,17 +199,40 @@ noise) are shown on the OTA schematic.
      - 1.82 uA, vdd current plus the current every other source drives into the macro, worst of pd at vdd and at 1.08 V
    * - input offset sigma, 30 mismatch samples at typical (stretch)
      - <= 3 mV
-     - 4.56 mV (missed)
+     - 2.73 mV (4.56 mV on the OTA schematic, whose multi-finger devices take one mismatch draw each)
 
 The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so the figure is
-zero at every corner. Area is not reported yet, because the OTA core is not drawn.
+zero at every corner.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - area of babad_ota
+     - 12237 um2 (147 x 84 um)
+   * - wiring capacitance added by the extraction
+     - 932 fF in all, 132 fF on first_p and 123 fF on first_n, 93 fF on each output, 74 fF on vcmfb
+   * - kit DRC deck, LVS match
+     - no error, match
+   * - largest distance from N+ to a substrate tie (LU.b, at most 20 um)
+     - 5.6 um (``tools/rule_latchup.py``)
+   * - worst wide-metal spacing margin
+     - +0.02 um on Metal2 (``tools/rule_wide_metal.py``)
+
+The CMFB, the bias generator and the feedback network are not drawn, so the area of the macro is not known yet.
+
+.. image:: plots/layout.png
 
 Crossings of the ranges
 -----------------------
 
 Outside the five corners the ranges of the specification also cross. ``make crossings`` runs every bench but the
-mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from that run on 2026-12-25, on
-the schematic. It is a record and gates nothing.
+mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from that run on 2026-12-25,
+with the OTA core extracted and the other blocks schematic. It is a record and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -220,40 +243,45 @@ the schematic. It is a record and gates nothing.
      - ff, 1.32 V, -40 C, wcs
      - ff, 1.08 V, 125 C, bcs
    * - bandwidth, MHz
-     - 81.5
-     - 65.4
-     - 60.6
-     - 94.8
+     - 82.4
+     - 66.0
+     - 61.0
+     - 95.6
    * - phase margin, differential, deg
-     - 71.4
-     - 76.0
-     - 76.5
-     - 71.7
+     - 70.8
+     - 75.5
+     - 76.1
+     - 71.2
    * - phase margin, common mode, deg
-     - 61.3
-     - 69.5
-     - 68.1
-     - 65.8
+     - 61.1
+     - 69.4
+     - 68.0
+     - 65.7
    * - open-loop gain, dB
      - 64.3
      - 60.1
      - 65.7
      - 54.6 (missed)
    * - settling, ns
-     - 22.9
-     - 20.9
-     - 24.2
-     - 13.2
+     - 23.9
+     - 20.5
+     - 23.6
+     - 12.6
    * - gain error, %
      - 0.17
      - 0.28
      - 0.15
      - 0.42
    * - wake-up, ns
-     - 59
-     - 51
-     - 49
-     - 65
+     - 66
+     - 56
+     - 53
+     - 74
+   * - recovery from outputs at 0.1 V, ns
+     - 75
+     - 56
+     - 56
+     - 75
    * - output common-mode error, mV
      - 6.8
      - 5.4
@@ -264,11 +292,21 @@ the schematic. It is a record and gates nothing.
      - 15.5
      - 11.8
      - 14.9
+   * - bias start after release, ns
+     - 66
+     - 48
+     - 42
+     - 51
    * - power-down current, uA
      - 0.002
      - 1.82
      - 0.011
-     - 1.75
+     - 1.74
+   * - active supply current, mA (held at typical alone)
+     - 1.01
+     - 1.83
+     - 1.07
+     - 2.11
 
 Fast devices at 1.08 V and 125 C are the worst case for the open-loop gain and the output common mode, which no
 corner of the specification holds.
@@ -276,7 +314,8 @@ corner of the specification holds.
 Plots
 -----
 
-All three are from ``make typical`` on the schematic, drawn by ``tools/plots.py``.
+The step, wake-up and loop plots are from ``make typical`` with the OTA core extracted, drawn by ``tools/plots.py``
+(which needs matplotlib). The layout plot is drawn from the GDS by KLayout.
 
 .. image:: plots/step.png
 .. image:: plots/wake.png

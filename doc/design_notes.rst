@@ -40,6 +40,16 @@ Flicker noise of the short pair
    per device, referred to the output). The OTA's own noise is 6.0 nV/rtHz at typical and up to 7.3 nV/rtHz hot,
    against a 6 nV/rtHz target. The driver's noise row still has margin.
 
+Offset of the schematic pair overstated
+   The mismatch run gave 4.56 mV of offset sigma on the schematic and 2.73 mV on the drawn core, with the same 30
+   seeds. The kit's model draws a length and width error of fixed size (2 nm and 4 nm) for each device instance,
+   besides the threshold term that scales with area. The schematic pair is one 16-finger device per side, so every
+   finger shares one length error, while the extracted netlist holds each finger as a device of its own with its
+   own draw, which averages that term over 16 fingers. The same holds for every other multi-finger device of the
+   OTA. Wiring capacitance does not move a dc offset, so that term is taken as the cause, but the difference was not
+   traced device by device. The drawn core is the netlist that stands for silicon, and the stretch row is met there
+   with 0.27 mV to spare, less than the standard error of a sigma taken from 30 samples (0.36 mV).
+
 Open-loop gain at the hot corners (open)
    The cascoded first stage and the second stage give 63.5 dB at typical but 57.2 dB at slow_hot_lowrc, 58.7 dB at
    slow_hot and 59.4 dB at fast_hot (``loop_dm``), against 60 dB. At ss and 125 C the NMOS stack (tail, pair,
@@ -158,6 +168,17 @@ Power-down current, branch by branch
    and the power-down reserve (0.18 uA) is worth about 100 um, a third of today's width. The next largest share is
    the vcmfb pull-up, whose path through the DDA pairs a stacked DDA footer would cut.
 
+Crossings on the drawn core (open)
+   ``make crossings`` was run once with the drawn OTA core extracted (the other blocks schematic), every bench but
+   the mismatch run at the four crossings of ``sweeps/crossings.toml``, in 19 minutes on one core. Every row holds
+   at ss, 1.08 V, -40 C with bcs passives, and at ff, 1.32 V with wcs passives at 125 C and at -40 C. The lowest
+   common-mode margin is 61.1 deg at the ss, bcs, cold crossing. At ff, 1.08 V, 125 C with bcs passives two rows
+   miss, as they did on the schematic: the open-loop gain is 54.6 dB and the output common-mode error 13.0 mV
+   against the project's 10 mV. The gain loss is the one that the stage table above explains. The common-mode
+   loop gain there is 44.5 dB, the lowest of the four crossings, and the cause of the error was not traced further.
+   Both stay listed in ``signoff/pending``. The supply current, which the specification holds at typical alone, reads 1.83 mA at ff,
+   1.32 V, 125 C with wcs passives and 2.11 mA at ff, 1.08 V, 125 C, and is recorded, not judged, there.
+
 Common-mode path through the feedback network
    The output common mode returns to the OTA inputs through Rf as well as through the CMFB. With the finite output
    impedance of the tail, that path is positive feedback with a loop gain near 25 at typical. With the loop opened
@@ -274,6 +295,11 @@ Wire name lost
 Pin order of the netlist
    ``*.PININFO`` follows the order of the pin instances in the schematic file while ``.subckt`` follows the symbol.
    The pin instances are kept in port order.
+
+Kit expressions in the drawing
+   xschem 3.4.7 cannot evaluate the value expressions of the kit's rppd and cmim symbols, so their raw formulas run
+   across the neighbouring devices in every picture. The instances are left as the kit draws them, and
+   ``tools/pictures.sh`` drops those two strings from the picture of the OTA.
 
 Kit setting of the shell
    Run by hand with the machine's default kit setting, xschem loads another kit's paths and finds no device symbol.

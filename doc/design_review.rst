@@ -168,7 +168,8 @@ operating point, and by reading the plan and the netlists.
        saturation, so it would fall into triode, the state that once gave 42.5 dB.
      - serious
      - The pair grows only where the slow_hot_lowrc operating point keeps it 30 mV above saturation with the
-       gain met. The pair is not grown, and the offset stays a listed stretch row.
+       gain met. The pair is not grown. The offset stretch row is met on the drawn core (2.73 mV), whose fingers
+       each take their own mismatch draw.
      - the stage table at slow_hot_lowrc (M1 20 mV above saturation at full scale); ``offset.vos_mv``
    * - 18
      - If ready were cleared by en directly, an en low pulse of 8 ns between two clock edges would clear ready

@@ -34,7 +34,7 @@ def step(corner, out):
     detail.set_ylabel("error, mV (band ±0.5 mV)")
     detail.set_xlabel("ns")
     detail.set_xlim(40, 160)
-    figure.suptitle(f"step -0.25 V to +0.25 V at the pins, {corner}, schematic")
+    figure.suptitle(f"step -0.25 V to +0.25 V at the pins, {corner}, OTA core extracted")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "step.png"), dpi=80)
 
@@ -48,7 +48,7 @@ def wake(corner, out):
     axis.set_ylabel("outp - outn, V")
     axis.set_xlim(0, 600)
     axis.legend()
-    axis.set_title(f"wake-up with +0.25 V at the input, {corner}, schematic")
+    axis.set_title(f"wake-up with +0.25 V at the input, {corner}, OTA core extracted")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "wake.png"), dpi=80)
 
@@ -68,7 +68,7 @@ def loops(corner, out):
     phase.axhline(-180, color="grey", lw=0.5)
     phase.set_ylabel("phase, deg")
     phase.set_xlabel("Hz")
-    figure.suptitle(f"loop gains by double injection, {corner}, schematic")
+    figure.suptitle(f"loop gains by double injection, {corner}, OTA core extracted")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "loops.png"), dpi=80)
 

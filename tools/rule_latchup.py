@@ -1,74 +1,14 @@
 """Measure latch-up rule LU.b of SG13G2 on a GDS: the largest distance from N+ active in the p-well to a ptap."""
 
-import argparse
 import math
-import os
 import sys
-import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
+from layout_rules import RuleError, arguments, check_mapping, kit_layers, read_top, shapes
+
 LIMIT = 20.0
 CIRCLE_POINTS = 512
-
-
-class RuleError(Exception):
-    pass
-
-
-def kit_layers():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set")
-    path = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    if not os.path.isfile(path):
-        raise RuleError(f"{path} is missing")
-    layers = {}
-    for entry in ElementTree.parse(path).getroot().iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source")
-        if name and source and "/" in source:
-            layer, datatype = source.split("@")[0].split("/")
-            layers[name] = (int(layer), int(datatype))
-    return layers
-
-
-def read_top(path, cell_name):
-    if not os.path.isfile(path):
-        raise RuleError(f"no such file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuleError(f"cannot read {path}: {error}") from None
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise RuleError(f"no cell {cell_name} in {path}")
-    else:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            raise RuleError(f"{path} has {len(tops)} top cells, pick one with --cell")
-        top = layout.cell(tops[0])
-    return layout, top
-
-
-def check_mapping(layout, top, kit):
-    known = set(kit.values())
-    unknown = sorted(
-        (info.layer, info.datatype)
-        for index, info in zip(layout.layer_indexes(), layout.layer_infos())
-        if not top.bbox_per_layer(index).empty() and (info.layer, info.datatype) not in known
-    )
-    if unknown:
-        listed = ", ".join(f"{layer}/{datatype}" for layer, datatype in unknown)
-        raise RuleError(f"layers not in the SG13G2 layer table: {listed}")
-
-
-def shapes(layout, top, kit, name):
-    index = layout.find_layer(*kit[name])
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def uncovered(nplus, ties, radius):
@@ -114,10 +54,7 @@ def measure(path, cell_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell, needed when the file has more than one")
-    args = parser.parse_args()
+    args = arguments(__doc__)
     try:
         distance, passed, place = measure(args.gds, args.cell)
     except RuleError as error:

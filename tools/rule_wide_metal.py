@@ -1,11 +1,10 @@
 """Measure the SG13G2 wide-metal spacing rules on a GDS: the smallest space beside a wide line, per metal."""
 
-import argparse
 import sys
 
 import klayout.db as db
 
-from rule_latchup import RuleError, check_mapping, kit_layers, read_top, shapes
+from layout_rules import RuleError, arguments, check_mapping, kit_layers, read_top, shapes
 
 # layer, wider than, parallel run above, space (um)
 RULES = [
@@ -68,10 +67,7 @@ def measure(path, cell_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell, needed when the file has more than one")
-    args = parser.parse_args()
+    args = arguments(__doc__)
     try:
         figures, violations, dbu = measure(args.gds, args.cell)
     except RuleError as error:
