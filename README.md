@@ -72,7 +72,7 @@ the largest distance from N+ to a substrate tie (LU.b, 20 um) and a worst wide-m
 Both planted faults are caught: a broken input-pair strap fails LVS, and the missing nulling resistor, patched into
 the schematic and the layout script, takes the differential margin to 56.9 deg at fast_hot.
 
-The whole CI run took 4 min 23 s on 8 cores. The open-loop gain misses at the three hot corners and stands in
+The whole CI run took 4 min 30 s on 8 cores. The open-loop gain misses at the three hot corners and stands in
 `signoff/pending` with its figures and attempts, as does every part not built yet (the Verilog-A model, the
 controller) and the misses at the ff, 1.08 V, 125 C crossing. The offset stretch row is met on the drawn core with
 30 samples, where the schematic gave 4.56 mV (the design notes say why).
