@@ -66,7 +66,7 @@ crossings: netlist layout
 
 # the stage gain and power-down branch tables of the design notes, on the schematics, outside ci
 analysis: netlist
-	@for corner in slow_hot slow_hot_lowrc fast_hot ff_low_hot; do \
+	@for corner in typical slow_hot slow_hot_lowrc fast_hot ff_low_hot; do \
 	  signoff sim sweeps/analysis.toml stages --corner $$corner --schematic --out build/analysis/stages_$$corner || exit 1; \
 	done
 	signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic --out build/analysis/power_down

@@ -18,9 +18,10 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
+set pmos_at_vdd = ( xota.xm7 xota.xm8 xota.xm9 xota.xm10 xota.xm11 xota.xm12 xota.xm19 xota.xm20 xcmfb.xmsop xcmfb.xmson xcmfb.xmscm xcmfb.xmdcm xcmfb.xmdref xcmfb.xmpu xbias.xm2 xbias.xm4 xbias.xm6 xbias.xm8 xbias.xm15 xbias.xm17 xbias.xm18 xbias.xm23 xbias.xm25 )
 save vsup#branch vcm#branch vpd#branch vsp#branch vsn#branch outp outn
 save xdut.xota.first_p xdut.xota.pair_p xdut.xota.tail xdut.xota.tail_mirror xdut.xota.casc xdut.xota.switch_p xdut.xota.sink_p xdut.xcmfb.common_a xdut.xcmfb.cascode_a xdut.xcmfb.tail_a xdut.vcmfb xdut.xcmfb.sense_op
-foreach dev xota.xm7 xota.xm8 xota.xm9 xota.xm10 xota.xm11 xota.xm12 xota.xm19 xota.xm20 xcmfb.xmsop xcmfb.xmson xcmfb.xmscm xcmfb.xmdcm xcmfb.xmdref xcmfb.xmpu xbias.xm2 xbias.xm4 xbias.xm6 xbias.xm8 xbias.xm15 xbias.xm17 xbias.xm18 xbias.xm23 xbias.xm25
+foreach dev $pmos_at_vdd
   save @n.xdut.{$dev}.nsg13_lv_pmos[ids]
 end
 save @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
@@ -39,7 +40,7 @@ foreach hold 2.4u 3.9u
     echo "$hold node $node $&vnode"
   end
   meas tran ipass find @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] at=$hold
-  foreach dev xota.xm7 xota.xm8 xota.xm9 xota.xm10 xota.xm11 xota.xm12 xota.xm19 xota.xm20 xcmfb.xmsop xcmfb.xmson xcmfb.xmscm xcmfb.xmdcm xcmfb.xmdref xcmfb.xmpu xbias.xm2 xbias.xm4 xbias.xm6 xbias.xm8 xbias.xm15 xbias.xm17 xbias.xm18 xbias.xm23 xbias.xm25
+  foreach dev $pmos_at_vdd
     meas tran idev find @n.xdut.{$dev}.nsg13_lv_pmos[ids] at=$hold
     echo "$hold $dev $&idev"
   end

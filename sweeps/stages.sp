@@ -55,7 +55,6 @@ foreach name zero full
     echo "$name $dev ids $&ids vds $&vds vdss $&vdss gm $&gm gmb $&gmb gds $&gds"
   end
 
-
   * output conductances of each stage, per side (siemens)
   let gload_p = @n.xota.xm7.nsg13_lv_pmos[gds] + @n.xota.xm9.nsg13_lv_pmos[gds]
   let gload_n = @n.xota.xm8.nsg13_lv_pmos[gds] + @n.xota.xm10.nsg13_lv_pmos[gds]
