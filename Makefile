@@ -11,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist layout rules gmid predict typical crossings analysis pictures test pytest signoff clean
+.PHONY: all netlist layout ctrl flow rules gmid predict typical crossings analysis pictures test pytest signoff clean
 
-all: netlist layout gmid
+all: netlist layout ctrl gmid
 
 netlist: $(NETLISTS)
 
@@ -43,6 +43,20 @@ rules: layout
 	$(PYTHON) tools/rule_wide_metal.py build/layout/babad_ota.gds || status=1; \
 	exit $$status
 
+# the controller on the kit's standard cells, for the transistor runs
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+ctrl: build/ctrl/babad_ctrl.spice
+
+build/ctrl/babad_ctrl.spice: rtl/babad_ctrl.sv tools/ctrl_spice.py
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -p "read_slang $<; synth -top babad_ctrl -flatten; \
+	  dfflibmap -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  abc -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean -purge; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; splitnets -ports; opt_clean -purge; \
+	  write_verilog -noattr -noexpr build/ctrl/babad_ctrl.v"
+	$(PYTHON) tools/ctrl_spice.py build/ctrl/babad_ctrl.v $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+	  --include $(STDCELL)/spice/sg13g2_stdcell.spice || { rm -f $@; exit 1; }
+
 gmid: build/gmid/tables.json
 
 build/gmid/tables.json: model/gmid.py
@@ -53,12 +67,12 @@ predict: netlist gmid
 	@cat build/predict/report.md
 
 # the whole driver at the typical corner, one bench after the other
-typical: netlist layout
+typical: netlist layout ctrl
 	@for bench in $(BENCHES); do signoff sim signoff/babad.toml $$bench --corner typical || exit 1; done
 
 # every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log; it runs
 # them all and exits non-zero if any run missed a row or gave no figure
-crossings: netlist layout
+crossings: netlist layout ctrl
 	@status=0; : >build/crossings.log; \
 	for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner >>build/crossings.log 2>&1 || status=1; \
@@ -71,6 +85,10 @@ analysis: netlist
 	done
 	signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic --out build/analysis/power_down
 
+# the controller through the stock flow alone, as the flow bench runs it
+flow:
+	sh flow/run.sh
+
 # the schematic and layout pictures of doc/plots, outside ci
 pictures: layout
 	sh tools/pictures.sh
@@ -78,10 +96,10 @@ pictures: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout ctrl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist layout rules gmid pytest predict signoff
+test: netlist layout ctrl rules gmid pytest predict signoff
 
 clean:
 	rm -rf build

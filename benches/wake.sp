@@ -1,12 +1,12 @@
-babad wake-up from power-down at full-scale input
+babad wake-up from power-down at full-scale input, pd from the synthesised controller
 
 * +0.25 V is held at the pins throughout. In power-down each output follows
 * the opposite input, so the release makes the largest differential step
 .include "$ROOT/spice/babad.spice"
+.include "$ROOT/build/ctrl/babad_ctrl.spice"
 
 vsup vdd 0 {vdd}
 vcm vocm 0 0.6
-vpd pd 0 dc 0 pwl(0 {vdd} 100n {vdd} 105n 0)
 vsp sp 0 0.878125
 vsn sn 0 0.621875
 rsp sp inp 50
@@ -14,6 +14,16 @@ rsn sn inn 50
 xdut vdd 0 inp inn outp outn vocm pd babad
 cloadp outp 0 1p
 cloadn outn 0 1p
+
+* controller on its own supply, 1.08 V at every corner, so pd reaches the
+* macro below vdd at typical and fast_hot
+vdig dvdd 0 1.08
+vclock clock_source 0 pulse(0 1.08 10n 0.2n 0.2n 9.8n 20n)
+xclockbuf clk clock_source dvdd 0 sg13g2_buf_2
+vreset rst_n 0 pwl(0 0 5n 0 5.2n 1.08)
+ven en 0 pwl(0 0 23n 0 23.5n 1.08)
+xctrl dvdd 0 clk rst_n en dvdd 0 0 dvdd dvdd pd ready babad_ctrl
+xreadyload ready_buffered ready dvdd 0 sg13g2_buf_1
 
 * second release: both outputs held at 0.1 V until pd falls
 vforce force 0 dc 0
@@ -27,25 +37,27 @@ vlow low 0 0.1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn vocm pd
+save outp outn vocm pd ready
 
-* active operating point at the same input
+* active operating point at the same input; with the digital supply at zero
+* the controller holds pd low
+alter vdig dc = 0
 op
 let vod = v(outp) - v(outn)
-wrdata op_ref.txt vod
+wrdata op_ref.txt vod pd
+alter vdig dc = 1.08
 
-* the transient starts from the dc values, so start in power-down
-let supply = @vsup[dc]
-alter vpd dc = $&supply
-tran 0.1n 1.4u
+* the transient starts in reset, so in power-down. pd falls on the third
+* clock edge after en and ready 500 ns later; the step is held to 1 ns
+tran 0.1n 650n 0 1n
 let vod = v(outp) - v(outn)
 let vcm_err = (v(outp) + v(outn)) / 2 - v(vocm)
-wrdata wake.txt vod pd vcm_err
+wrdata wake.txt vod pd vcm_err ready
 
 alter vforce dc = 1
-tran 0.1n 1.4u
+tran 0.1n 650n 0 1n
 let vod = v(outp) - v(outn)
 let vcm_err = (v(outp) + v(outn)) / 2 - v(vocm)
-wrdata recover.txt vod pd vcm_err
+wrdata recover.txt vod pd vcm_err ready
 .endc
 .end

@@ -46,6 +46,20 @@ def falling_edge(time, control):
     return time[below[0]]
 
 
+def rising_edge(time, signal, threshold, after):
+    """First time after a given instant at which a signal that is low there rises through a threshold."""
+    start = np.searchsorted(time, after)
+    if start >= len(time) or signal[start] >= threshold:
+        raise MeasureError("signal is not low at the start of the search")
+    above = np.nonzero(signal[start:] >= threshold)[0]
+    if len(above) == 0:
+        raise MeasureError("signal never rises")
+    index = start + above[0]
+    # linear interpolation between the two samples around the threshold
+    t0, t1, v0, v1 = time[index - 1], time[index], signal[index - 1], signal[index]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
 def closed_loop(folder):
     frequency, vod, vid = load(folder, "ac.txt", "vod", "vid")
     response = vod / vid
@@ -102,21 +116,27 @@ def step(folder):
 
 
 def wake_settling(folder, name, final):
-    time, vod, pd, vcm_err = load(folder, name, "vod", "pd", "vcm_err")
+    time, vod, pd, vcm_err, ready = load(folder, name, "vod", "pd", "vcm_err", "ready")
     release = falling_edge(time, pd)
+    if time[-1] < release + WAKE_LIMIT:
+        raise MeasureError(f"{name} ends less than {WAKE_LIMIT * 1e9:.0f} ns after release")
     settle = settling_time(time, vod, final, SETTLE_FRACTION * abs(final), release)
     if settle is None:
         print(f"note: {name} ends outside the band of the active operating point", file=sys.stderr)
         settle = time[-1] - release
     at_limit = np.interp(release + WAKE_LIMIT, time, vcm_err)
-    return settle, at_limit
+
+    # ready is judged against the digital level that pd starts at
+    ready_rise = rising_edge(time, ready, pd[0] / 2, release)
+    return settle, at_limit, ready_rise - (release + settle)
 
 
 def wake(folder):
     (final,) = single(folder, "op_ref.txt", "vod")
-    settle, cm_error = wake_settling(folder, "wake.txt", final)
-    recover, _ = wake_settling(folder, "recover.txt", final)
-    return {"settle_ns": settle * 1e9, "recover_ns": recover * 1e9, "vcm_err_mv": abs(cm_error) * 1e3}
+    settle, cm_error, wake_margin = wake_settling(folder, "wake.txt", final)
+    recover, _, recover_margin = wake_settling(folder, "recover.txt", final)
+    return {"settle_ns": settle * 1e9, "recover_ns": recover * 1e9, "vcm_err_mv": abs(cm_error) * 1e3,
+            "ready_margin_ns": lowest([wake_margin, recover_margin]) * 1e9}
 
 
 def noise(folder):

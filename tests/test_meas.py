@@ -191,19 +191,62 @@ def test_read_table_refuses_a_missing_file(tmp_path):
         read_table(tmp_path / "absent.txt")
 
 
-def wake_folder(folder, output, final=0.5):
-    time = np.linspace(0, 1.4e-6, 14001)
-    pd = np.where(time < 100e-9, 1.2, 0.0)
-    for name in ("wake.txt", "recover.txt"):
-        write_table(folder / name, ["time", "vod", "pd", "vcm_err"],
-                    np.column_stack([time, output(time), pd, np.zeros_like(time)]))
+def wake_folder(folder, output, final=0.5, ready_at=(620e-9, 620e-9), end=1.4e-6):
+    time = np.linspace(0, end, int(end / 0.1e-9) + 1)
+    pd = np.where(time < 100e-9, 1.08, 0.0)
+    for name, rise in zip(("wake.txt", "recover.txt"), ready_at):
+        ready = np.where(time < rise, 0.0, 1.08)
+        write_table(folder / name, ["time", "vod", "pd", "vcm_err", "ready"],
+                    np.column_stack([time, output(time), pd, np.zeros_like(time), ready]))
     write_table(folder / "op_ref.txt", ["vod", "vod"], [[final, final]])
 
 
+def settling_output(t):
+    return np.where(t < 100e-9, -0.25, 0.5 - 0.75 * np.exp(-(t - 100e-9) / 20e-9))
+
+
+SETTLE_NS = 20 * math.log(0.75 / 5e-4)
+
+
 def test_wake_of_a_working_driver(tmp_path):
-    wake_folder(tmp_path, lambda t: np.where(t < 100e-9, -0.25, 0.5 - 0.75 * np.exp(-(t - 100e-9) / 20e-9)))
+    wake_folder(tmp_path, settling_output)
     figures = post.wake(str(tmp_path))
-    assert figures["settle_ns"] == pytest.approx(20 * math.log(0.75 / 5e-4), rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(SETTLE_NS, rel=0.01)
+    assert figures["ready_margin_ns"] == pytest.approx(620 - 100 - SETTLE_NS, abs=0.5)
+
+
+@pytest.mark.parametrize("ready_at", [(620e-9, 400e-9), (400e-9, 620e-9)])
+def test_ready_margin_is_the_worse_release_in_either_order(tmp_path, ready_at):
+    wake_folder(tmp_path, settling_output, ready_at=ready_at)
+    assert post.wake(str(tmp_path))["ready_margin_ns"] == pytest.approx(400 - 100 - SETTLE_NS, abs=0.5)
+
+
+def test_ready_before_the_output_settles_gives_a_negative_margin(tmp_path):
+    wake_folder(tmp_path, settling_output, ready_at=(200e-9, 620e-9))
+    assert post.wake(str(tmp_path))["ready_margin_ns"] == pytest.approx(200 - 100 - SETTLE_NS, abs=0.5)
+
+
+@pytest.mark.parametrize("ready_at", [(2e-6, 620e-9), (50e-9, 620e-9)])
+def test_ready_that_never_rises_or_is_high_at_release_fails(tmp_path, ready_at):
+    # the second case holds ready high from 50 ns, before pd falls at 100 ns
+    wake_folder(tmp_path, settling_output, ready_at=ready_at)
+    with pytest.raises(MeasureError):
+        post.wake(str(tmp_path))
+
+
+def test_a_record_shorter_than_the_wake_limit_fails(tmp_path):
+    wake_folder(tmp_path, settling_output, ready_at=(300e-9, 300e-9), end=550e-9)
+    with pytest.raises(MeasureError):
+        post.wake(str(tmp_path))
+
+
+def test_wake_needs_the_ready_column(tmp_path):
+    wake_folder(tmp_path, settling_output)
+    time = np.linspace(0, 1.4e-6, 1401)
+    write_table(tmp_path / "recover.txt", ["time", "vod", "pd", "vcm_err"],
+                np.column_stack([time, settling_output(time), np.where(time < 100e-9, 1.08, 0.0), 0 * time]))
+    with pytest.raises(MeasureError):
+        post.wake(str(tmp_path))
 
 
 def test_a_driver_that_never_wakes_fails_the_wake_limit(tmp_path):
