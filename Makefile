@@ -11,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist layout ctrl flow rules gmid predict typical crossings analysis pictures test pytest signoff clean
+.PHONY: all netlist layout ctrl model flow rules gmid predict typical crossings analysis pictures test pytest signoff clean
 
-all: netlist layout ctrl gmid
+all: netlist layout ctrl model gmid
 
 netlist: $(NETLISTS)
 
@@ -57,6 +57,13 @@ build/ctrl/babad_ctrl.spice: rtl/babad_ctrl.sv tools/ctrl_spice.py
 	$(PYTHON) tools/ctrl_spice.py build/ctrl/babad_ctrl.v $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 	  --include $(STDCELL)/spice/sg13g2_stdcell.spice || { rm -f $@; exit 1; }
 
+# the behavioural model of the driver, for the model bench
+model: build/model/babad.osdi
+
+build/model/babad.osdi: model/babad.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
+
 gmid: build/gmid/tables.json
 
 build/gmid/tables.json: model/gmid.py
@@ -67,12 +74,12 @@ predict: netlist gmid
 	@cat build/predict/report.md
 
 # the whole driver at the typical corner, one bench after the other
-typical: netlist layout ctrl
+typical: netlist layout ctrl model
 	@for bench in $(BENCHES); do signoff sim signoff/babad.toml $$bench --corner typical || exit 1; done
 
 # every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log; it runs
 # them all and exits non-zero if any run missed a row or gave no figure
-crossings: netlist layout ctrl
+crossings: netlist layout ctrl model
 	@status=0; : >build/crossings.log; \
 	for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner >>build/crossings.log 2>&1 || status=1; \
@@ -96,10 +103,10 @@ pictures: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout ctrl
+signoff: netlist layout ctrl model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist layout ctrl rules gmid pytest predict signoff
+test: netlist layout ctrl model rules gmid pytest predict signoff
 
 clean:
 	rm -rf build

@@ -14,12 +14,26 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from meas.core import loop_gain, read_table  # noqa: E402
 
 
-def folder(bench, corner):
-    return os.path.join("build", "signoff", f"babad.sim.{bench}", "spec", bench, corner)
+def folder(runs, bench, corner):
+    return os.path.join(runs, f"babad.sim.{bench}", "spec", bench, corner)
 
 
-def step(corner, out):
-    table = read_table(os.path.join(folder("step", corner), "tran.txt"))
+def closed_loop(runs, corner, out):
+    table = read_table(os.path.join(folder(runs, "closed_loop", corner), "ac.txt"))
+    response = table["vod"] / table["vid"]
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.semilogx(table["scale"], 20 * np.log10(np.abs(response)))
+    axis.axhline(20 * np.log10(2) - 3, color="grey", lw=0.5)
+    axis.set_xlabel("Hz")
+    axis.set_ylabel("(outp - outn) / (inp - inn), dB")
+    axis.set_ylim(-20, 12)
+    axis.set_title(f"closed-loop response, {corner}, OTA core extracted")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "closed_loop.png"), dpi=80)
+
+
+def step(runs, corner, out):
+    table = read_table(os.path.join(folder(runs, "step", corner), "tran.txt"))
     time = table["scale"] * 1e9
     figure, (whole, detail) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     whole.plot(time, table["vod"], label="outp - outn")
@@ -39,25 +53,28 @@ def step(corner, out):
     figure.savefig(os.path.join(out, "step.png"), dpi=80)
 
 
-def wake(corner, out):
-    figure, axis = plt.subplots(figsize=(6, 3.5))
+def wake(runs, corner, out):
+    figure, (output, control) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, height_ratios=(2, 1))
     for name, label in (("wake.txt", "from power-down"), ("recover.txt", "outputs held at 0.1 V")):
-        table = read_table(os.path.join(folder("wake", corner), name))
-        axis.plot(table["scale"] * 1e9, table["vod"], label=label)
-    axis.set_xlabel("ns (pd falls at 100 ns)")
-    axis.set_ylabel("outp - outn, V")
-    axis.set_xlim(0, 600)
-    axis.legend()
-    axis.set_title(f"wake-up with +0.25 V at the input, {corner}, OTA core extracted")
+        table = read_table(os.path.join(folder(runs, "wake", corner), name))
+        output.plot(table["scale"] * 1e9, table["vod"], label=label)
+    control.plot(table["scale"] * 1e9, table["pd"], label="pd")
+    control.plot(table["scale"] * 1e9, table["ready"], label="ready")
+    output.set_ylabel("outp - outn, V")
+    output.legend()
+    control.set_ylabel("V")
+    control.set_xlabel("ns")
+    control.legend(loc="center right")
+    figure.suptitle(f"wake-up with +0.25 V at the input, pd and ready from the controller, {corner}")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "wake.png"), dpi=80)
 
 
-def loops(corner, out):
+def loops(runs, corner, out):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for bench, prefix, label in (("loop_dm", "dm_zero", "differential"), ("loop_cm", "cm", "common mode")):
-        voltage = read_table(os.path.join(folder(bench, corner), f"{prefix}_v.txt"))
-        current = read_table(os.path.join(folder(bench, corner), f"{prefix}_i.txt"))
+        voltage = read_table(os.path.join(folder(runs, bench, corner), f"{prefix}_v.txt"))
+        current = read_table(os.path.join(folder(runs, bench, corner), f"{prefix}_i.txt"))
         loop = loop_gain(voltage["va"], voltage["vb"], current["ia"], current["ib"])
         frequency = voltage["scale"]
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=label)
@@ -77,10 +94,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--runs", default=os.path.join("build", "signoff"),
+                        help="folder that holds the babad.sim.BENCH run folders")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    for plot in (step, wake, loops):
-        plot(args.corner, args.out)
+    for plot in (closed_loop, step, wake, loops):
+        plot(args.runs, args.corner, args.out)
     return 0
 
 

@@ -1,0 +1,221 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from meas.core import MeasureError, bandwidth_3db, read_table, slew_rate
+from model import bench
+from model.fit import fit_loop, input_capacitance, solve_rising, two_pole_zero
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join(ROOT, "tests", "cases", "model_closed_loop.sp")
+FREQUENCY = np.logspace(2, 9.3, 147)
+
+
+# loop fit
+
+@pytest.mark.parametrize("a0, fp1, fp2, fz", [
+    (1628.0, 91.4e3, 566e6, -524e6),
+    (345.0, 110e3, 95e6, -52e6),
+    (3000.0, 30e3, 150e6, 400e6),
+    (1000.0, 100e3, 300e6, math.inf),
+])
+def test_fit_returns_gain_poles_and_zero(a0, fp1, fp2, fz):
+    fit = fit_loop(FREQUENCY, two_pole_zero(FREQUENCY, a0, fp1, fp2, fz))
+    assert fit["a0"] == pytest.approx(a0, rel=1e-3)
+    assert fit["fp1"] == pytest.approx(fp1, rel=1e-3)
+    assert fit["fp2"] == pytest.approx(fp2, rel=1e-3)
+    if math.isinf(fz):
+        assert abs(fit["fz"]) > 1e12
+    else:
+        assert fit["fz"] == pytest.approx(fz, rel=1e-3)
+
+
+def test_fit_orders_the_poles_and_keeps_the_zero_sign():
+    right = fit_loop(FREQUENCY, two_pole_zero(FREQUENCY, 1000.0, 300e6, 100e3, -500e6))
+    left = fit_loop(FREQUENCY, two_pole_zero(FREQUENCY, 1000.0, 300e6, 100e3, 500e6))
+    assert right["fp1"] == pytest.approx(100e3, rel=1e-3)
+    assert right["fp2"] == pytest.approx(300e6, rel=1e-3)
+    assert right["fz"] == pytest.approx(-500e6, rel=1e-3)
+    assert left["fz"] == pytest.approx(500e6, rel=1e-3)
+
+
+def test_fit_follows_the_phase_past_180_degrees():
+    fit = fit_loop(FREQUENCY, two_pole_zero(FREQUENCY, 200.0, 150e3, 40e6, -12e6))
+    assert fit["fp2"] == pytest.approx(40e6, rel=1e-3)
+    assert fit["fz"] == pytest.approx(-12e6, rel=1e-3)
+
+
+def test_fit_refuses_a_resonance():
+    s = 2j * math.pi * FREQUENCY
+    natural = 2 * math.pi * 50e6
+    response = 1000 / (1 + s / (2 * math.pi * 100e3)) * natural ** 2 / (s ** 2 + s * natural / 4 + natural ** 2)
+    with pytest.raises(MeasureError):
+        fit_loop(FREQUENCY, response)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "lengths", "falling", "below_unity", "inverted"])
+def test_fit_refuses_garbled_input(damage):
+    frequency = FREQUENCY.copy()
+    response = two_pole_zero(frequency, 1000.0, 100e3, 300e6, -500e6)
+    if damage == "nan":
+        response[40] = np.nan
+    elif damage == "short":
+        frequency, response = frequency[:5], response[:5]
+    elif damage == "lengths":
+        response = response[:-1]
+    elif damage == "falling":
+        frequency = frequency[::-1]
+    elif damage == "below_unity":
+        response = response / 5000
+    elif damage == "inverted":
+        response = -response
+    with pytest.raises(MeasureError):
+        fit_loop(frequency, response)
+
+
+# input capacitance
+
+def test_input_capacitance_of_a_leaky_capacitor():
+    voltage = np.full(len(FREQUENCY), 1e-3 + 0j)
+    current = (2e-6 + 2j * math.pi * FREQUENCY * 72e-15) * voltage
+    assert input_capacitance(FREQUENCY, current, voltage, 73e6) == pytest.approx(72e-15, rel=1e-6)
+
+
+def test_input_capacitance_refuses_an_inductor_and_a_point_outside():
+    voltage = np.ones(len(FREQUENCY), dtype=complex)
+    current = voltage / (2j * math.pi * FREQUENCY * 1e-6)
+    with pytest.raises(MeasureError):
+        input_capacitance(FREQUENCY, current, voltage, 73e6)
+    with pytest.raises(MeasureError):
+        input_capacitance(FREQUENCY, 1j * voltage, voltage, 1e10)
+
+
+# parameter search
+
+def test_solve_rising_finds_a_linear_figure():
+    calls = []
+
+    def figure(x):
+        calls.append(x)
+        return 5.0 + 3.0 * x
+
+    x, y = solve_rising(figure, 20.0, 1.0)
+    assert x == pytest.approx(5.0, rel=0.02)
+    assert y == pytest.approx(20.0, rel=0.02)
+    assert len(calls) <= 4
+
+
+def test_solve_rising_refuses_a_target_below_its_floor():
+    with pytest.raises(MeasureError):
+        solve_rising(lambda x: 5.0 + 3.0 * x, 4.0, 1.0)
+
+
+# figures from the runs
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_step_figures_of_a_ramp_and_an_exponential(tmp_path, rising):
+    sign = 1 if rising else -1
+    time_axis = np.linspace(0, 200e-9, 20001)
+    vid = np.where(time_axis < 10e-9, -0.25, 0.25) * sign
+    # 50 V/us ramp from -0.5 V to +0.4 V, then the last 0.1 V as an exponential of 2 ns
+    ramp_end = 10e-9 + 0.9 / 50e6
+    vod = np.where(time_axis < 10e-9, -0.5,
+                   np.where(time_axis < ramp_end, -0.5 + 50e6 * (time_axis - 10e-9),
+                            0.5 - 0.1 * np.exp(-(time_axis - ramp_end) / 2e-9))) * sign
+    write_table(tmp_path / "step.txt", ["time", "vod", "vid"], [time_axis, vod, vid])
+    write_table(tmp_path / "step_final.txt", ["v-sweep", "vod"], [[0.0], [0.5 * sign]])
+    settle, slew = bench.step_figures(str(tmp_path), "step")
+    assert slew == pytest.approx(50e6, rel=0.01)
+    expected = ramp_end - 10e-9 + 2e-9 * math.log(0.1 / 0.5e-3)
+    assert settle == pytest.approx(expected, abs=0.05e-9)
+
+
+def test_wake_figure_counts_from_the_fall_of_pd(tmp_path):
+    time_axis = np.linspace(0, 420e-9, 4201)
+    pd = np.where(time_axis < 22e-9, 1.2, 0.0)
+    vod = np.where(time_axis < 22e-9, -0.25, 0.5 - 0.75 * np.exp(-(time_axis - 22e-9) / 10e-9))
+    write_table(tmp_path / "wake.txt", ["time", "vod", "pd"], [time_axis, vod, pd])
+    write_table(tmp_path / "wake_final.txt", ["v-sweep", "vod"], [[0.0], [0.5]])
+    expected = 10e-9 * math.log(0.75 / 0.5e-3)
+    assert bench.wake_figure(str(tmp_path), "wake") == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_figures_refuse_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.wake_figure(str(tmp_path), "wake")
+
+
+# top level with the ota inputs brought out
+
+def test_sensed_top_opens_the_ota_inputs():
+    with open(os.path.join(ROOT, "spice", "babad.spice")) as handle:
+        text = bench.sensed_top(handle.read())
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "babad_sensed"]
+    assert lines[0].split()[-4:] == ["vxp", "vxn", "vip", "vin"]
+    ota = next(line.split() for line in lines if line.startswith("xota"))
+    assert ota[3:5] == ["vip", "vin"]
+    feedback = next(line.split() for line in lines if line.startswith("xfb"))
+    assert feedback[1:3] == ["vxp", "vxn"]
+
+
+@pytest.mark.parametrize("text", [
+    "* empty\n",
+    ".subckt babad vdd vss\nxfb vxp vxn babad_fb\n.ends\n",
+    ".subckt babad vdd vss\nxota vdd vss vxp vxp babad_ota\nxfb vxp vxn babad_fb\n.ends\n",
+])
+def test_sensed_top_refuses_another_top_level(text):
+    with pytest.raises(MeasureError):
+        bench.sensed_top(text)
+
+
+# the compiled model in an ideal loop
+
+@pytest.fixture(scope="module")
+def ideal_loop(tmp_path_factory):
+    if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
+        pytest.fail("the model test needs openvaf and ngspice")
+    folder = tmp_path_factory.mktemp("model")
+    osdi = folder / "babad.osdi"
+    result = subprocess.run(["openvaf", os.path.join(ROOT, "model", "babad.va"), "-o", str(osdi)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and osdi.is_file(), result.stdout + result.stderr
+    with open(CASE) as handle:
+        (folder / "loop.sp").write_text(handle.read().replace("$OSDI", str(osdi)))
+    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "error" not in output.lower(), output
+    return folder
+
+
+def test_model_closes_at_beta_times_gbw(ideal_loop):
+    table = read_table(ideal_loop / "ac.txt")
+    response = table["vod"] / table["vid"]
+    assert abs(response[0]) == pytest.approx(2.0, rel=1e-3)
+    assert bandwidth_3db(table["scale"], response) == pytest.approx(10e3 * (1 + 1e4 / 3), rel=0.02)
+
+
+def test_model_slews_at_its_parameter_about_vocm(ideal_loop):
+    table = read_table(ideal_loop / "tran.txt")
+    vod = table["vod"]
+    assert vod[0] == pytest.approx(-0.5, rel=1e-2)
+    assert vod[-1] == pytest.approx(0.5, rel=1e-2)
+    assert slew_rate(table["scale"], vod, vod[0], vod[-1]) == pytest.approx(20e6, rel=0.03)
+    assert np.all(np.abs(table["vcm"] - 0.6) < 1e-3)
+
+
+def test_model_outputs_float_in_power_down(ideal_loop):
+    table = read_table(ideal_loop / "down.txt")
+    assert table["vod"][0] == pytest.approx(-table["vid"][0], rel=1e-3)
