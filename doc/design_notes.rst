@@ -305,6 +305,37 @@ Kit setting of the shell
    Run by hand with the machine's default kit setting, xschem loads another kit's paths and finds no device symbol.
    The Makefile sets ``PDK=ihp-sg13g2`` for every call.
 
+Controller and model
+--------------------
+
+Model fault on the model's bandwidth
+   The plan expected the beta multiplier's resistor at four times its length to cut every gm about fourfold and the
+   model's closed-loop bandwidth below 20 MHz. The model bench with that patch (run on a copy of the project at
+   every corner) gave 27.5 MHz at slow_hot and 31.2 MHz at slow_cold, and the transistors 27.2 and 31.0 MHz. The
+   loaded gain-bandwidth fell from 120 to 38 MHz at slow_hot, but the lost phase margin peaks the closed loop and
+   holds its -3 dB point up. Six to twelve times the length still gave 26 to 31 MHz. The fault is now judged on the
+   model's gain-bandwidth, which a noise gain of three needs at 60 MHz or more for 20 MHz without peaking
+   (project row ``model_gbw``; the clean design's lowest is 113 MHz at slow_cold).
+
+Model bandwidth without the input capacitance
+   The first model had no input capacitance and its closed-loop bandwidth came out about 8 % under the
+   transistors'. The pair's gate capacitance on the feedback nodes adds a pole to the feedback factor (finding 1 of
+   the plan's review). The bench now reads the differential input capacitance from the OTA's input current in the
+   loop and gives it to the model, which brings the error under 2 % at every corner. The fit of gain, poles and zero
+   also stops at the OTA's unity gain, where the loop closes.
+
+Wake bench with the controller
+   The first wake bench with the synthesised controller took 11.5 minutes at typical. ngspice holds the largest
+   time step to the print step (0.1 ns) when no maximum is given, so each 1.4 us transient took 17800 points, each
+   about seven times dearer than before because of the 45 standard cells. The bench now gives a maximum step of
+   1 ns, releases reset at 5 ns and en at 23 ns, and ends at 650 ns, 80 ns after ready. It runs in 3.9 minutes at
+   typical with the same wake-up figure (55.3 ns against 55.5 ns).
+
+Reference point with the controller
+   The wake bench takes its final value from an active operating point. With the controller in the deck, pd at dc
+   comes from the registers, whose state an operating point does not fix. The reference is taken with the digital
+   supply at zero, which holds pd at 0 V, and the supply is restored for the transients, which start in reset.
+
 Testbenches
 -----------
 
