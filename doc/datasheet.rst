@@ -2,12 +2,16 @@ BABAD datasheet
 ===============
 
 BABAD is a fully differential ADC driver of gain two on IHP SG13G2 sg13_lv devices. It drives 1 pF on each output
-at an output common mode set by vocm, from a source at 0.75 V common mode, and powers down on ``pd``.
+at an output common mode set by vocm, from a source at 0.75 V common mode, and powers down on ``pd``. A two-stage
+Miller OTA with an NMOS input pair and a nulling resistor sits inside an rppd feedback network (Rin = 2 kOhm,
+Rf = 4 kOhm per side). A differential difference pair holds the output common mode, and a beta-multiplier bias
+generator feeds every block and opens every path from vdd to vss in power-down. A small controller, ``babad_ctrl``,
+turns the sensor chip's enable into ``pd`` and raises ``ready`` once the driver has had its wake-up time.
 
 Ports
 -----
 
-.. list-table::
+.. list-table:: Analog macro ``babad``
    :header-rows: 1
 
    * - port
@@ -27,7 +31,32 @@ Ports
      - output common mode, 0.6 V; it feeds one divider (5 uA) and two cascode gates
    * - pd
      - input
-     - power-down when high; restored to the vdd level inside, so it may come from a 1.08 V supply
+     - power-down when high; restored to the vdd level inside, so it may come from a 1.08 V digital supply
+
+.. list-table:: Controller ``babad_ctrl`` (sg13g2 standard cells, digital supply 1.08 V to 1.32 V)
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en
+     - input
+     - enable from the sensor chip, asynchronous to clk
+   * - wake_cycles[4:0]
+     - input
+     - wake-up time in clock periods, static; 25 gives 500 ns, and 0 acts as 1
+   * - pd
+     - output
+     - to the macro's pd pin
+   * - ready
+     - output
+     - high while the driver is settled
 
 Operation
 ---------
@@ -37,6 +66,31 @@ twice the input at the pins. With ``pd`` high the bias lines are clamped, every 
 short-channel device, and the outputs float. Each output then follows the opposite input through Rf and Rin, so the
 differential output in power-down is minus the input. After ``pd`` falls the bias starts in under 70 ns and the
 output settles to 0.1 % of its final value in under 90 ns at every corner.
+
+The controller samples ``en`` through two flip-flops. ``pd`` is a register and follows the synchronised enable,
+inverted, so it falls on the third rising clock edge after ``en`` rises. A counter runs while ``pd`` is low and
+``ready`` rises exactly ``wake_cycles`` periods after ``pd`` falls. When the synchronised enable falls, ``pd`` rises
+and ``ready`` is cleared on the same edge. Nothing but the synchroniser reads ``en``, so an enable pulse either
+passes it whole or is not seen at all.
+
+.. list-table:: Registers of ``babad_ctrl``
+   :header-rows: 1
+
+   * - register
+     - reset value
+     - next value
+   * - en_meta, en_sync
+     - 0
+     - en, then en_meta
+   * - pd
+     - 1
+     - not en_sync
+   * - count[4:0]
+     - 0
+     - 0 while pd is high, else count + 1 until count + 1 reaches wake_cycles
+   * - ready
+     - 0
+     - en_sync and not pd and count + 1 at least wake_cycles
 
 Conditions
 ----------
@@ -75,15 +129,199 @@ Conditions
      - 125 C
      - bcs
 
+In the wake bench the controller runs on a digital supply of 1.08 V at every corner, so ``pd`` reaches the macro
+1.08 V high while vdd is 1.2 V at typical and 1.32 V at fast_hot.
+
 Results
 -------
 
-Every figure is from one run of ``.ci/run`` on a fresh clone (``signoff run`` on ``signoff/babad.toml`` and
-``signoff/babad_ota.toml``, 2026-12-25). The OTA core is the extracted layout, with capacitance only, and the CMFB,
-the bias generator and the feedback network are schematics. The limits are the specification's, except the last
-three rows, which are the project's own.
+Every figure in this section is from one run of ``.ci/run`` on a fresh clone with an empty HOME (2026-12-25,
+``signoff run`` on ``signoff/babad.toml`` and ``signoff/babad_ota.toml``, five corners, 30 fixed-seed mismatch
+samples for the offset). The OTA core is the extracted layout, with capacitance only, and the CMFB, the bias
+generator and the feedback network are schematics, so a figure marked extracted is of the extracted core in a
+schematic driver. The sign-off command labels these rows "on the schematic" because three blocks are schematics.
+The model rows compare the Verilog-A model with that same driver. The limits are the specification's except those
+marked as project rows.
 
-.. list-table::
+.. list-table:: Every row, worst corner and margin
+   :header-rows: 1
+
+   * - row
+     - source
+     - limit
+     - worst figure
+     - corner
+     - margin
+   * - closed-loop -3 dB bandwidth
+     - extracted
+     - at least 20 MHz
+     - 52.8 MHz
+     - slow_cold
+     - 32.8 MHz
+   * - phase margin, differential loop
+     - extracted
+     - at least 60 deg
+     - 70.5 deg
+     - fast_hot
+     - 10.5 deg
+   * - phase margin, common-mode loop
+     - extracted
+     - at least 60 deg
+     - 63.2 deg
+     - fast_hot
+     - 3.2 deg
+   * - open-loop gain
+     - extracted
+     - at least 60 dB
+     - **57.2 dB, not met**
+     - slow_hot_lowrc
+     - -2.8 dB
+   * - settling to 0.1 %, -0.25 V to +0.25 V step
+     - extracted
+     - at most 80 ns
+     - 27.8 ns
+     - slow_cold
+     - 52.2 ns
+   * - static gain error at typical
+     - extracted
+     - at most 0.5 %
+     - 0.19 %
+     - typical
+     - 0.31 %
+   * - static gain error
+     - extracted
+     - at most 0.5 %
+     - 0.32 %
+     - slow_hot_lowrc
+     - 0.18 %
+   * - wake-up to 0.1 %, pd from the controller
+     - extracted
+     - at most 500 ns
+     - 84.6 ns
+     - slow_hot
+     - 415 ns
+   * - input noise at 1 MHz
+     - extracted
+     - at most 20 nV/rtHz
+     - 16.2 nV/rtHz
+     - slow_hot
+     - 3.8 nV/rtHz
+   * - power-down current
+     - extracted
+     - at most 2 uA
+     - 1.82 uA
+     - fast_hot (alone)
+     - 0.18 uA
+   * - active supply current
+     - extracted
+     - at most 1.5 mA
+     - 1.36 mA
+     - typical (alone)
+     - 0.14 mA
+   * - bias start after power-down release
+     - extracted
+     - at most 500 ns
+     - 67 ns
+     - slow_hot
+     - 433 ns
+   * - bias start after a 10 us supply ramp
+     - extracted
+     - at most 500 ns
+     - 0 ns (settled before the ramp ends)
+     - every corner
+     - 500 ns
+   * - input offset sigma (stretch)
+     - extracted
+     - at most 3 mV
+     - 2.73 mV
+     - typical, 30 samples
+     - 0.27 mV
+   * - model bandwidth against the transistors
+     - model and extracted
+     - at most 15 %
+     - 1.8 %
+     - fast_hot
+     - 13.2 %
+   * - controller bench failures
+     - RTL in Icarus
+     - 0
+     - 0
+     - no corner
+     - met
+   * - controller outputs unknown after reset
+     - RTL in Icarus
+     - 0
+     - 0
+     - no corner
+     - met
+   * - controller routing and DRC violations
+     - stock flow
+     - 0
+     - 0
+     - no corner
+     - met
+   * - controller setup slack, slow corner, 5 % derate
+     - routed netlist
+     - at least 0 ns
+     - 13.83 ns
+     - slow Liberty
+     - 13.83 ns
+   * - controller hold slack, slow corner, 5 % derate
+     - routed netlist
+     - at least 0 ns
+     - 0.40 ns
+     - slow Liberty
+     - 0.40 ns
+   * - controller setup slack, fast corner, 5 % derate
+     - routed netlist
+     - at least 0 ns
+     - 15.10 ns
+     - fast Liberty
+     - 15.10 ns
+   * - controller hold slack, fast corner, 5 % derate
+     - routed netlist
+     - at least 0 ns
+     - 0.17 ns
+     - fast Liberty
+     - 0.17 ns
+   * - recovery with both outputs held at 0.1 V (project row)
+     - extracted
+     - at most 500 ns
+     - 88.2 ns
+     - slow_cold
+     - 412 ns
+   * - output common-mode error, step (project row)
+     - extracted
+     - at most 10 mV
+     - 8.2 mV
+     - slow_hot_lowrc
+     - 1.8 mV
+   * - output common-mode error, 500 ns after release (project row)
+     - extracted
+     - at most 10 mV
+     - 8.2 mV
+     - slow_hot_lowrc
+     - 1.8 mV
+   * - settled output to ready, synthesised controller (project row)
+     - extracted and standard cells
+     - more than 0 ns
+     - 412 ns
+     - slow_cold
+     - 412 ns
+   * - model closed-loop bandwidth (project row)
+     - model
+     - at least 20 MHz
+     - 53.0 MHz
+     - slow_cold
+     - 33.0 MHz
+   * - model gain-bandwidth (project row)
+     - model
+     - at least 60 MHz
+     - 113 MHz
+     - slow_cold
+     - 53 MHz
+
+.. list-table:: Rows held at every corner
    :header-rows: 1
 
    * - row
@@ -137,11 +375,11 @@ three rows, which are the project's own.
      - 0.30
    * - wake-up to 0.1 %, ns
      - <= 500
-     - 56
-     - 79
-     - 86
-     - 76
-     - 46
+     - 55.3
+     - 76.8
+     - 84.6
+     - 74.9
+     - 44.3
    * - input noise at 1 MHz, nV/rtHz
      - <= 20
      - 13.2
@@ -165,11 +403,11 @@ three rows, which are the project's own.
      - 0
    * - recovery from outputs at 0.1 V, ns
      - <= 500
-     - 59
-     - 90
-     - 88
-     - 78
-     - 46
+     - 57.6
+     - 88.2
+     - 86.7
+     - 76.7
+     - 45.0
    * - output common-mode error, step, mV
      - <= 10
      - 6.9
@@ -184,55 +422,287 @@ three rows, which are the project's own.
      - 2.0
      - 8.2
      - 4.9
+   * - settled output to ready, ns
+     - > 0
+     - 442
+     - 412
+     - 413
+     - 423
+     - 455
+   * - model bandwidth error, %
+     - <= 15
+     - 1.1
+     - 0.7
+     - 0.8
+     - 1.5
+     - 1.8
+   * - model bandwidth, MHz
+     - >= 20
+     - 74.2
+     - 53.0
+     - 57.3
+     - 90.9
+     - 106.9
+   * - model gain-bandwidth, MHz
+     - >= 60
+     - 149
+     - 113
+     - 120
+     - 165
+     - 194
 
-.. list-table::
+The power-down current is the vdd current plus the current that every other source drives into the macro, worst of
+``pd`` at vdd and at 1.08 V. The 10 us supply ramp leaves the bias within 1 % of its operating current before the
+ramp ends, so that figure is zero at every corner. The offset of 2.73 mV is on the drawn core. The OTA schematic
+gave 4.56 mV because its multi-finger devices take one mismatch draw each, where the extraction gives each finger
+its own.
+
+Behavioural model
+-----------------
+
+``model/babad.va`` (module ``babad_amp``, compiled by OpenVAF to ``build/model/babad.osdi``) stands in for the OTA,
+the CMFB and the bias generator as one fully differential amplifier, while the rppd feedback network, the 50 Ohm
+sources and the 1 pF loads stay as they are. Its ports are vdd, vss, vip, vin, vop, von, vocm and pd. The
+differential transfer from the inputs to vop - von is
+
+.. math::
+
+   A(s) = a_0 \frac{1 + s/\omega_z}{(1 + s/\omega_{p1})(1 + s/\omega_{p2})}
+
+The first stage is a tanh of the input over v_sat = slew_rate / (2 pi a0 fp1), so the output moves at most at the
+slew rate. Each output is driven through ``rout`` towards vocm plus or minus half the signal, which holds the output
+common mode at vocm. A first-order enable state with time constant ``wake_tau`` follows a smooth step of pd against
+vdd/2 and scales the first stage and the output conductance, so the outputs float in power-down. OpenVAF handles
+continuous-time behaviour only, so the model has no event function.
+
+.. list-table:: Parameters
    :header-rows: 1
 
-   * - row
-     - limit
-     - figure
-   * - active supply current at typical
-     - <= 1.5 mA
-     - 1.36 mA
-   * - power-down current at fast_hot
-     - <= 2 uA
-     - 1.82 uA, vdd current plus the current every other source drives into the macro, worst of pd at vdd and at 1.08 V
-   * - input offset sigma, 30 mismatch samples at typical (stretch)
-     - <= 3 mV
-     - 2.73 mV (4.56 mV on the OTA schematic, whose multi-finger devices take one mismatch draw each)
+   * - parameter
+     - unit
+     - meaning
+   * - a0
+     - V/V
+     - DC gain with the feedback network as load
+   * - fp1, fp2
+     - Hz
+     - poles
+   * - fz
+     - Hz
+     - zero, negative in the right half-plane
+   * - cin
+     - F
+     - differential input capacitance
+   * - slew_rate
+     - V/s
+     - slew rate of the differential output
+   * - wake_tau
+     - s
+     - enable time constant
+   * - rout
+     - Ohm
+     - output resistance per side, 10 by default
+   * - pd_width
+     - V
+     - width of the pd threshold, 20 mV by default
 
-The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so the figure is
-zero at every corner.
+The command bench ``model`` (``python3 -m model.bench``) runs at every corner with the four leaf cells. It
+simulates the transistor driver three times: the closed-loop AC response with two zero-volt sources between the
+feedback nodes and the OTA inputs, so that the OTA's own transfer and input current are taken in the loop with every
+load kept; the step of the step bench; and the first release of the wake bench with ``pd`` from a source. Gain,
+poles and zero are fitted to the OTA's transfer from 100 Hz up to its unity gain (``model/fit.py``), and the input
+capacitance is read at the closed-loop bandwidth. The slew rate and the enable time constant are then set so that
+the model's own step and wake runs match the transistors' slope and wake-up within 2 %. The small-signal parameters
+are never tuned to the closed-loop bandwidth, which the model then gives in the same network.
 
-Drawn core
-----------
+.. list-table:: Model against the transistors (extracted core)
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - slow_hot_lowrc
+     - fast_hot
+   * - a0, dB (zero input)
+     - 64.2
+     - 66.2
+     - 60.9
+     - 60.1
+     - 60.2
+   * - fp1, kHz
+     - 91.4
+     - 55.6
+     - 108.0
+     - 163.2
+     - 189.4
+   * - fp2, MHz
+     - 566
+     - 459
+     - 503
+     - 442
+     - 614
+   * - fz, MHz
+     - -524
+     - -436
+     - -451
+     - -489
+     - -584
+   * - cin, fF
+     - 71.6
+     - 71.3
+     - 71.5
+     - 72.2
+     - 73.2
+   * - slew rate, V/us
+     - 112
+     - 62
+     - 113
+     - 154
+     - 193
+   * - wake_tau, ns
+     - 47.7
+     - 68.9
+     - 64.7
+     - 55.4
+     - 33.7
+   * - closed-loop bandwidth, model / transistors, MHz
+     - 74.2 / 73.4
+     - 53.0 / 52.7
+     - 57.3 / 56.8
+     - 90.9 / 89.6
+     - 106.9 / 104.9
+   * - bandwidth error, %
+     - 1.1
+     - 0.7
+     - 0.8
+     - 1.5
+     - 1.8
+   * - settling to 0.1 %, model / transistors, ns
+     - 20.7 / 18.3
+     - 32.1 / 27.7
+     - 25.2 / 24.0
+     - 15.0 / 16.4
+     - 12.4 / 10.9
+   * - wake-up to 0.1 %, model / transistors, ns
+     - 56.0 / 56.3
+     - 77.5 / 78.4
+     - 85.2 / 85.8
+     - 75.7 / 76.1
+     - 46.1 / 45.7
+   * - run time, model / transistors, s
+     - 0.60 / 28.0
+     - 0.60 / 28.6
+     - 0.60 / 28.3
+     - 0.60 / 27.4
+     - 0.65 / 22.0
+
+The run times are the ngspice wall times of the AC, step and wake runs of each, measured in the same bench run (the
+model's last runs, after the search for its slew rate and wake time). The model takes 2.1 % to 2.9 % of the
+transistors' time. The model's settling is up to 16 % longer than the transistors' at slow_cold because only the
+slope and the small-signal response are fitted, and no row holds the model's settling. The fitted a0 is at zero
+input, where the open-loop gain row takes the worse of zero and full-scale input, so the two differ at the hot
+corners.
+
+The model fault of the sign-off configuration puts the beta multiplier's resistor at four times its length in the
+bias schematic. It moves the fitted parameters (at slow_hot a0 from 60.9 dB to 50.8 dB, gain-bandwidth from 120 MHz
+to 38 MHz, slew rate from 113 V/us to 22 V/us) and fails the model's gain-bandwidth row. The model's closed-loop
+bandwidth stays at 27.5 MHz there, because the faulted loop peaks (design notes, Controller and model).
+
+Predictions
+-----------
+
+``model/predict.py`` applies the stage equations to the gm/ID tables of ``model/gmid.py`` and compares them with
+the OTA schematic at typical (``make predict``, run in the same CI run). Every figure is within the 15 % goal.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
-   * - area of babad_ota
-     - 12237 um2 (147 x 84 um)
-   * - wiring capacitance added by the extraction
-     - 932 fF in all, 132 fF on first_p and 123 fF on first_n, 93 fF on each output, 74 fF on vcmfb
-   * - kit DRC deck, LVS match
-     - no error, match
+     - predicted
+     - schematic
+     - error
+   * - gain-bandwidth, MHz
+     - 169.9
+     - 151.4
+     - +12.2 %
+   * - phase margin, deg
+     - 83.8
+     - 74.6
+     - +12.3 %
+   * - open-loop gain, dB
+     - 60.5
+     - 63.5
+     - -4.8 %
+   * - slew rate, V/us
+     - 54.2
+     - 50.3
+     - +7.7 %
+   * - supply current, mA
+     - 1.43
+     - 1.36
+     - +5.1 %
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - source
+   * - babad_ota, drawn core
+     - 12237 um2 (147 x 84 um), 932 fF of extracted wiring
+     - Magic layout, kit DRC clean, LVS match
+   * - babad_ctrl, placed and routed
+     - 998 um2 of cells (68 cells) in a 100.8 x 102.1 um core, 9.7 % used; the die is 141.1 x 147.4 um with the
+       stock power ring
+     - stock OpenROAD flow, flow bench
+   * - babad_ctrl, netlist in the wake bench
+     - 784 um2 of cells (45 cells, 9 flip-flops)
+     - Yosys on the typical Liberty
+   * - babad_cmfb, babad_bias, babad_fb
+     - not drawn
+     - schematic
+
+The controller's core is set by the stock flow's power ring, which needs 100 um or more, not by its cells. The
+macro's total area is not known until the CMFB, the bias generator and the feedback network are drawn.
+
+.. list-table:: Drawn core rules
+   :header-rows: 1
+
+   * - rule
+     - figure
    * - largest distance from N+ to a substrate tie (LU.b, at most 20 um)
      - 5.6 um (``tools/rule_latchup.py``)
    * - worst wide-metal spacing margin
      - +0.02 um on Metal2 (``tools/rule_wide_metal.py``)
 
-The CMFB, the bias generator and the feedback network are not drawn, so the area of the macro is not known yet.
-
 .. image:: plots/layout.png
+
+.. image:: plots/ctrl_layout.png
+
+Open rows
+---------
+
+``signoff/pending`` lists what the design misses. Every part, cell and fault of the specification is built.
+
+* Open-loop gain: 57.2 dB at slow_hot_lowrc, 58.7 dB at slow_hot and 59.4 dB at fast_hot against 60 dB. At 1.08 V
+  and 125 C the high output takes the second-stage PMOS to within 20 to 40 mV of saturation, the pair and its
+  cascode sit 5 to 30 mV above saturation, and each output sees Rf to the virtual ground. Eight sizing attempts are
+  recorded in the design notes. The best reached 59.2 dB at slow_hot_lowrc but cut the power-down reserve to
+  0.07 uA and the bandwidth to 33 MHz, and was not kept.
+* The crossing of fast devices at 1.08 V and 125 C (``make crossings``): open-loop gain 54.6 dB and output
+  common-mode error 13.0 mV against the project's 10 mV.
 
 Crossings of the ranges
 -----------------------
 
 Outside the five corners the ranges of the specification also cross. ``make crossings`` runs every bench but the
 mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from that run on 2026-12-25,
-with the OTA core extracted and the other blocks schematic. It is a record and gates nothing.
+before the controller entered the wake bench, with the OTA core extracted and the other blocks schematic. It is a
+record and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -314,9 +784,11 @@ corner of the specification holds.
 Plots
 -----
 
-The step, wake-up and loop plots are from ``make typical`` with the OTA core extracted, drawn by ``tools/plots.py``
-(which needs matplotlib). The layout plot is drawn from the GDS by KLayout.
+The closed-loop, step, wake-up and loop plots are of the typical corner of the CI run above, drawn by
+``tools/plots.py`` (which needs matplotlib) from the run folders that ``signoff run`` leaves. The layout plots are
+drawn from the GDS by KLayout (``make pictures``) and by the stock flow.
 
+.. image:: plots/closed_loop.png
 .. image:: plots/step.png
 .. image:: plots/wake.png
 .. image:: plots/loops.png
@@ -324,10 +796,10 @@ The step, wake-up and loop plots are from ``make typical`` with the OTA core ext
 How each figure is taken
 ------------------------
 
-Every bench drives the macro from a 50 Ohm source per side with edges of 1 ns (5 ns on ``pd``), loads each output
-with 1 pF, and takes input figures at the pins. Final values of the step, wake and bias start-up benches come from
-an active operating point at the same corner. A run that ends outside the band of that point reports the whole
-record length, and an operating point that carries no bias current is refused.
+Every analog bench drives the macro from a 50 Ohm source per side with edges of 1 ns, loads each output with 1 pF,
+and takes input figures at the pins. Final values of the step, wake and bias start-up benches come from an active
+operating point at the same corner. A run that ends outside the band of that point reports the whole record length,
+and an operating point that carries no bias current is refused.
 
 .. list-table::
    :header-rows: 1
@@ -346,8 +818,11 @@ record length, and an operating point that carries no bias current is refused.
      - .tran of a -0.25 V to +0.25 V step at the pins; settling from the start of the input edge to the last exit
        from 0.1 % of the final value; gain error from operating points at both ends
    * - wake
-     - .tran of a pd release with +0.25 V held at the pins, and again with both outputs held at 0.1 V until the
-       release
+     - .tran with +0.25 V held at the pins and ``pd`` from the synthesised controller (Yosys netlist of sg13g2
+       standard cells, clock of 50 MHz with 0.2 ns edges through a clock buffer, reset released at 5 ns, ``en``
+       raised at 23 ns), then again with both outputs held at 0.1 V until the release; wake-up from the fall of
+       ``pd``, and the ready margin from the settled output to the rise of ``ready`` at the worse release. The
+       final value comes from an operating point with the digital supply at zero, which holds ``pd`` low
    * - noise
      - .noise at 1 MHz with noiseless source resistors, divided by the gain from the pins at 1 MHz
    * - supply
@@ -356,3 +831,54 @@ record length, and an operating point that carries no bias current is refused.
      - .tran of a bench mirror of vbn after a pd release and after a 10 us supply ramp from zero
    * - offset
      - .tran to a settled output at zero input, half the differential output, 30 mismatch samples
+   * - model
+     - the transistor and model runs of the behavioural model section, in one command at each corner
+   * - logic
+     - Icarus run of the self-checking testbench below, three copies side by side
+   * - reset
+     - Icarus run of six controllers from the unknown power-up state, inputs at x, 0 or 1 in reset and en low or
+       high after release; counts pd and ready at x or z after release
+   * - flow
+     - the stock OpenROAD flow on the controller at 50 MHz (CORNERS = slow fast, 5 % derate in the constraints),
+       then OpenSTA on the routed netlist and its parasitics with one Liberty at a time (slow 1.08 V 125 C, fast
+       1.32 V -40 C); violations are the detailed-route DRC entries plus the antenna nets after repair
+
+.. list-table:: Controller testbench copies
+   :header-rows: 1
+
+   * - copy
+     - wake_cycles
+     - modelled settling time
+   * - the specification's wake-up
+     - 25
+     - 500 ns
+   * - slowest transistor wake-up (slow_hot)
+     - 5
+     - 86 ns
+   * - setting of 0
+     - 0
+     - 20 ns
+
+.. list-table:: Failures the controller testbench counts
+   :header-rows: 1
+
+   * - check
+     - counted when
+   * - ready against pd
+     - ready is high while pd is high, seen at the falling clock edge
+   * - ready against the driver
+     - ready rises before the modelled output has settled
+   * - ready late
+     - ready is still low more than wake_cycles + 1 periods after pd fell
+   * - ready cleared
+     - ready falls on an edge at which pd does not rise
+   * - reset
+     - pd is not high or ready not low in reset, and for four edges after release with en low and two with en high;
+       also reset with ready high and in the middle of a count
+   * - en pulses
+     - pulses of 0.4, 1 and 1.6 periods, high from low and low from high, starting 0, 0.1, 5, 10, 15 and 19.9 ns
+       after an edge: pd either stays still, and ready with it, or makes one excursion that matches the edges that
+       could sample the pulse, two edges later
+   * - en falling during the count
+     - en falls half a period after pd fell, in the middle of the count and at the last moment that can still stop
+       ready: pd must rise three edges after en falls and ready must not rise

@@ -336,6 +336,12 @@ Reference point with the controller
    comes from the registers, whose state an operating point does not fix. The reference is taken with the digital
    supply at zero, which holds pd at 0 V, and the supply is restored for the transients, which start in reset.
 
+Pin order of Yosys's SPICE netlist
+   Yosys's ``write_spice`` after ``read_liberty -lib`` lists each cell's pins in the Liberty's order and adds no
+   supply pins, while the kit's standard-cell subcircuits take them in another order with VDD and VSS last, so its
+   netlist does not fit the kit's subcircuits. ``tools/ctrl_spice.py`` reads the named connections of
+   ``write_verilog -noattr -noexpr`` and writes each instance in the order of the kit's subcircuit line.
+
 Testbenches
 -----------
 

@@ -179,8 +179,10 @@ operating point, and by reading the plan and the netlists.
      - ready is a register, cleared on the edge at which the synchronised en raises pd and set by a saturating
        counter. The bench adds en pulses of 0.4, 1 and 1.6 clock periods of both polarities at several phases, and
        the wake bench takes pd from the synthesised controller at every corner.
-     - not built yet: the controller, its bench and the wake bench with the controller are listed in
-       ``signoff/pending``
+     - ``logic.failures`` (0 on the clean controller, 110 with the off-by-one fault), ``reset.unknown_outputs``;
+       ``wake.ready_margin_ns`` with the synthesised controller at every corner (at least 412 ns, slow_cold). A
+       controller whose ready is cleared by en directly gave 100 failures in the testbench (a variant run once,
+       not kept as a fault)
    * - 19
      - With the drawn OTA as the simulated netlist, a fault patch that changes only the schematic no longer reaches
        the simulation. A halved tail mirror cannot fail the model's bandwidth either, because the model is refitted
@@ -189,7 +191,9 @@ operating point, and by reading the plan and the netlists.
      - An OTA fault changes the schematic and the layout script alike, and its build remakes the layout. The model
        fault goes into a block that stays schematic and moves a parameter that the model takes from it.
      - the fault entry of the missing nulling resistor, which patches the schematic and the layout script and
-       fails ``phase_margin_dm`` on the extracted core; the model fault is listed with the model
+       fails ``phase_margin_dm`` on the extracted core; the bias resistor at four times its length moves the
+       model's gain-bandwidth from 120 to 38 MHz at slow_hot and fails ``model_gbw``. It leaves the model's
+       closed-loop bandwidth at 27.5 MHz, above 20 MHz, because the faulted loop peaks (design notes)
    * - 20
      - A divider that biases a new PMOS cascode gate, opened only at vdd, still conducts about 22 uA at bcs and
        1.32 V in power-down.

@@ -1,4 +1,4 @@
-"""Datasheet plots from the design runs of one corner (make typical leaves them in build/signoff)."""
+"""Datasheet plots of one corner from the run folders that signoff run leaves."""
 
 import argparse
 import os
@@ -15,7 +15,7 @@ from meas.core import loop_gain, read_table  # noqa: E402
 
 
 def folder(runs, bench, corner):
-    return os.path.join(runs, f"babad.sim.{bench}", "spec", bench, corner)
+    return os.path.join(runs, "spec", bench, corner)
 
 
 def closed_loop(runs, corner, out):
@@ -65,7 +65,7 @@ def wake(runs, corner, out):
     control.set_ylabel("V")
     control.set_xlabel("ns")
     control.legend(loc="center right")
-    figure.suptitle(f"wake-up with +0.25 V at the input, pd and ready from the controller, {corner}")
+    figure.suptitle(f"wake-up at +0.25 V input, pd and ready from the controller, {corner}")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "wake.png"), dpi=80)
 
@@ -94,8 +94,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--runs", default=os.path.join("build", "signoff"),
-                        help="folder that holds the babad.sim.BENCH run folders")
+    parser.add_argument("--runs", default=os.path.join("build", "signoff", "babad"),
+                        help="output folder of signoff run or signoff sim --out")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     for plot in (closed_loop, step, wake, loops):

@@ -19,7 +19,13 @@ beta-multiplier bias generator feeds every block and shuts the macro down on `pd
                                      │
                     babad_cmfb ◄──── outp, outn, vocm
  pd ──► babad_bias ──► vbn, vbp, pdr, pdb to every block
+ clk, rst_n, en, wake_cycles ──► babad_ctrl ──► pd, ready
 ```
+
+A small controller, `babad_ctrl` (SystemVerilog on the sg13g2 standard cells), synchronises the sensor chip's
+enable, drives `pd` from a register, and raises `ready` exactly `wake_cycles` clock periods (25 at 50 MHz, 500 ns)
+after `pd` falls. A Verilog-A model of the driver, compiled by OpenVAF, is fitted to the transistor blocks at each
+corner.
 
 The OTA core is drawn (`layout/babad_ota.tcl`, 147 x 84 um, 12237 um2) and every row of the driver runs on its
 extracted netlist. The CMFB, the bias generator and the feedback network are xschem schematics.
@@ -54,28 +60,36 @@ schematic driver. The worst corner is named, and the margin is the distance to t
 | settling to 0.1 %, -0.25 V to +0.25 V input step | at most 80 ns | 27.8 ns (18.4 at typical) | 52.2 ns | slow_cold |
 | static gain error at typical | at most 0.5 % | 0.19 % | 0.31 % | typical |
 | static gain error | at most 0.5 % | 0.32 % | 0.18 % | slow_hot_lowrc |
-| wake-up to 0.1 % | at most 500 ns | 86 ns (56 at typical) | 414 ns | slow_hot |
+| wake-up to 0.1 %, pd from the synthesised controller | at most 500 ns | 84.6 ns (55.3 at typical) | 415 ns | slow_hot |
 | input noise at 1 MHz | at most 20 nV/rtHz | 16.2 nV/rtHz (13.2 at typical) | 3.8 nV/rtHz | slow_hot |
 | power-down current | at most 2 uA | 1.82 uA | 0.18 uA | fast_hot |
 | active supply current | at most 1.5 mA | 1.36 mA | 0.14 mA | typical |
 | bias start after power-down release | at most 500 ns | 67 ns | 433 ns | slow_hot |
 | bias start after a 10 us supply ramp | at most 500 ns | 0 ns (settled before the ramp ends) | 500 ns | every corner |
 | input offset sigma (stretch) | at most 3 mV | 2.73 mV | 0.27 mV | typical |
-| recovery with both outputs held at 0.1 V (project row) | at most 500 ns | 90 ns | 410 ns | slow_cold |
+| model bandwidth against the transistors | at most 15 % | 1.8 % | 13.2 % | fast_hot |
+| controller testbench failures, unknown outputs after reset | 0 | 0 and 0 | met | no corner (Icarus) |
+| controller after the stock flow: violations, setup and hold slack with a 5 % derate | 0, at least 0 ns | 0; setup 13.83 and 15.10 ns, hold 0.40 and 0.17 ns | met | slow and fast Liberty |
+| recovery with both outputs held at 0.1 V (project row) | at most 500 ns | 88.2 ns | 412 ns | slow_cold |
 | output common-mode error, step (project row) | at most 10 mV | 8.2 mV | 1.8 mV | slow_hot_lowrc |
 | output common-mode error, 500 ns after release (project row) | at most 10 mV | 8.2 mV | 1.8 mV | slow_hot_lowrc |
+| settled output to ready from the synthesised controller (project row) | more than 0 ns | 412 ns | 412 ns | slow_cold |
+| model closed-loop bandwidth (project row) | at least 20 MHz | 53.0 MHz | 33.0 MHz | slow_cold |
+| model gain-bandwidth (project row) | at least 60 MHz | 113 MHz | 53 MHz | slow_cold |
 
 The configuration of the drawn core alone (`signoff/babad_ota.toml`) passes the kit's DRC deck with no error and
 the LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 52.8 MHz at slow_cold
 (SIGNOFF PASS). The extraction adds 932 fF of wiring. The project's own rule scripts on the same GDS give 5.6 um as
 the largest distance from N+ to a substrate tie (LU.b, 20 um) and a worst wide-metal margin of +0.02 um on Metal2.
-Both planted faults are caught: a broken input-pair strap fails LVS, and the missing nulling resistor, patched into
-the schematic and the layout script, takes the differential margin to 56.9 deg at fast_hot.
+All four planted faults are caught: a broken input-pair strap fails LVS; the missing nulling resistor, patched into
+the schematic and the layout script, takes the differential margin to 56.9 deg at fast_hot; the bias resistor at
+four times its length takes the model's gain-bandwidth to 38.2 MHz at slow_hot; and an off-by-one ready count gives
+110 failures in the controller testbench.
 
-The whole CI run took 4 min 30 s on 8 cores. The open-loop gain misses at the three hot corners and stands in
-`signoff/pending` with its figures and attempts, as does every part not built yet (the Verilog-A model, the
-controller) and the misses at the ff, 1.08 V, 125 C crossing. The offset stretch row is met on the drawn core with
-30 samples, where the schematic gave 4.56 mV (the design notes say why).
+The whole CI run took 8 min 10 s on 8 cores. The open-loop gain misses at the three hot corners and stands in
+`signoff/pending` with its figures and attempts, as do the misses at the ff, 1.08 V, 125 C crossing. Every part,
+cell and fault of the specification is built. The offset stretch row is met on the drawn core with 30 samples,
+where the schematic gave 4.56 mV (the design notes say why).
 
 The datasheet in `doc/datasheet.rst` has every figure at every corner, and `doc/design_review.rst` and
 `doc/design_notes.rst` hold the review findings, the design failures met so far, and the stage gain and power-down
@@ -83,8 +97,10 @@ tables behind the open gain row.
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, xschem, Magic,
-netgen, Python 3 with NumPy, pytest and the KLayout module, and `signoff`, the project's sign-off command. Only SIGNOFF PASS, the last line that
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, OpenVAF, xschem,
+Magic, netgen, Yosys with read_slang, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (default
+`/opt/orfs/flow`) with OpenROAD and OpenSTA, Python 3 with NumPy, pytest and the KLayout module, and `signoff`, the
+project's sign-off command. Only SIGNOFF PASS, the last line that
 `signoff run` prints, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
@@ -92,16 +108,16 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner, printing its figures |
-| `make test` | builds everything from source (xschem netlists, the OTA layout, gm/ID tables), measures LU.b and the wide-metal spacing on the layout, runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` |
+| `make test` | builds everything from source (xschem netlists, the OTA layout, the controller's standard-cell netlist, the model's OSDI, gm/ID tables), measures LU.b and the wide-metal spacing on the layout, runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
-ranges of the specification cross outside its five corners, as a record outside CI. It runs every bench there and exits non-zero while
-a row is missed (two are, at one crossing, listed in `signoff/pending`). `make analysis` writes the stage gain and
-power-down tables of the design notes. `make predict` writes `build/predict/report.md`, the
-stage-equation predictions of `model/predict.py` against the schematic at typical with a 15 % goal (OTA
-schematic). `python3
-tools/plots.py` (with matplotlib) redraws the step, wake-up and loop plots in `doc/plots` from the runs that `make
-typical` leaves, and `make pictures` (with rsvg-convert and ImageMagick) redraws the OTA schematic and layout
+ranges of the specification cross outside its five corners, as a record outside CI. It runs every bench there and
+exits non-zero while a row is missed (two are, at one crossing, listed in `signoff/pending`). `make analysis`
+writes the stage gain and power-down tables of the design notes. `make predict` writes `build/predict/report.md`,
+the stage-equation predictions of `model/predict.py` against the OTA schematic at typical with a 15 % goal.
+`make flow` runs the controller through the stock flow alone, as the flow bench does. `python3 tools/plots.py`
+(with matplotlib) redraws the closed-loop, step, wake-up and loop plots in `doc/plots` from the run folders that
+`signoff run` leaves, and `make pictures` (with rsvg-convert and ImageMagick) redraws the OTA schematic and layout
 pictures.
 
 ## Files
@@ -114,6 +130,11 @@ pictures.
 | `benches/*.sp` | one ngspice deck for each bench of the sign-off configuration |
 | `meas/` | the measurements that the benches' post scripts make (settling, double injection, gain error, noise, start-up) |
 | `model/gmid.py`, `model/predict.py` | gm/ID tables from ngspice sweeps, and the stage-equation predictions |
+| `model/babad.va`, `model/bench.py`, `model/fit.py` | the Verilog-A model, its command bench and its fit |
+| `rtl/babad_ctrl.sv` | the controller |
+| `benches/ctrl/` | the controller's self-checking testbench, its reset test, and the script that runs both in Icarus |
+| `flow/` | the stock OpenROAD flow on the controller and the timing of its routed netlist at both corners |
+| `tools/ctrl_spice.py` | writes the controller's Yosys netlist as a SPICE subcircuit of the kit's standard cells |
 | `signoff/` | the configurations of the driver and of the drawn core, the locked limits and the pending list |
 | `sweeps/` | the four crossing corners for `make crossings`, and the analysis benches for `make analysis` |
 | `tools/rule_latchup.py`, `tools/rule_wide_metal.py` | the project's own measurement of LU.b and the wide-metal spacing, with their reading of the GDS in `tools/layout_rules.py` |
