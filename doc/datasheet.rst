@@ -701,8 +701,9 @@ Crossings of the ranges
 
 Outside the five corners the ranges of the specification also cross. ``make crossings`` runs every bench but the
 mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from that run on 2026-12-25,
-before the controller entered the wake bench, with the OTA core extracted and the other blocks schematic. It is a
-record and gates nothing.
+with the OTA core extracted and the other blocks schematic. The wake and model rows are from a second run of those
+two benches alone on the same day (``signoff sim sweeps/crossings.toml``), after the controller entered the wake
+bench. It is a record and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -742,17 +743,32 @@ record and gates nothing.
      - 0.28
      - 0.15
      - 0.42
-   * - wake-up, ns
-     - 66
-     - 56
-     - 53
-     - 74
+   * - wake-up, pd from the controller, ns
+     - 64.5
+     - 54.7
+     - 52.0
+     - 72.7
    * - recovery from outputs at 0.1 V, ns
-     - 75
-     - 56
-     - 56
-     - 75
-   * - output common-mode error, mV
+     - 73.7
+     - 54.8
+     - 56.0
+     - 73.8
+   * - settled output to ready, ns
+     - 426
+     - 445
+     - 444
+     - 426
+   * - output common-mode error after wake-up, mV
+     - 6.8
+     - 4.8
+     - 3.3
+     - 13.0 (missed)
+   * - model bandwidth error, %
+     - 1.2
+     - 1.2
+     - 0.9
+     - 1.7
+   * - output common-mode error, step, mV
      - 6.8
      - 5.4
      - 3.3
