@@ -7,8 +7,8 @@ import time
 
 import numpy as np
 
-from meas.core import MeasureError, bandwidth_3db, column, read_table, settling_time, slew_rate
-from meas.post import SETTLE_FRACTION, falling_edge
+from meas.core import MeasureError, bandwidth_3db, settling_time, slew_rate
+from meas.post import SETTLE_FRACTION, falling_edge, load
 from model.fit import fit_loop, input_capacitance, solve_rising
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -150,14 +150,8 @@ def run(folder, name, text):
     return elapsed
 
 
-def load(folder, name, *vectors):
-    path = os.path.join(folder, f"{name}.txt")
-    table = read_table(path)
-    return [table["scale"]] + [column(table, vector, path) for vector in vectors]
-
-
 def final_value(folder, name):
-    (value,) = load(folder, f"{name}_final", "vod")[1:]
+    (value,) = load(folder, f"{name}_final.txt", "vod")[1:]
     return float(np.real(value[0]))
 
 
@@ -173,7 +167,7 @@ def settled(time_axis, vod, final, start, name):
 def step_figures(folder, name):
     """Settling from the input edge, and the 20-80 % slew of the differential output in V/s."""
     final = final_value(folder, name)
-    time_axis, vod, vid = load(folder, name, "vod", "vid")
+    time_axis, vod, vid = load(folder, f"{name}.txt", "vod", "vid")
     change = np.abs(vid - vid[0])
     moved = np.nonzero(change > 0.01 * change.max())[0]
     if len(moved) == 0:
@@ -185,7 +179,7 @@ def step_figures(folder, name):
 def wake_figure(folder, name):
     """Time from the fall of pd to the differential output within 0.1 % of its active value."""
     final = final_value(folder, name)
-    time_axis, vod, pd = load(folder, name, "vod", "pd")
+    time_axis, vod, pd = load(folder, f"{name}.txt", "vod", "pd")
     return settled(time_axis, vod, final, falling_edge(time_axis, pd), name)
 
 
@@ -205,7 +199,7 @@ def transistor_runs(folder, header, netlist):
     seconds += run(folder, "transistor_wake", deck(
         "babad model bench, transistor wake", includes, "babad", RELEASE, WAKE_INPUTS, WAKE, "transistor_wake"))
 
-    frequency, vod, vid, vxd, iin = load(folder, "transistor_ac", "vod", "vid", "vxd", "iin")
+    frequency, vod, vid, vxd, iin = load(folder, "transistor_ac.txt", "vod", "vid", "vxd", "iin")
     bandwidth = bandwidth_3db(frequency, vod / vid)
     settle, slew = step_figures(folder, "transistor_step")
     return {"loop": fit_loop(frequency, vod / vxd),
@@ -236,7 +230,7 @@ class Model:
         return name
 
     def bandwidth(self):
-        frequency, vod, vid = load(self.folder, self.run("ac", ACTIVE, AC_INPUTS, AC), "vod", "vid")
+        frequency, vod, vid = load(self.folder, self.run("ac", ACTIVE, AC_INPUTS, AC) + ".txt", "vod", "vid")
         return bandwidth_3db(frequency, vod / vid)
 
     def step(self, slew_rate):
