@@ -40,7 +40,7 @@ set wr_vecnames
 save outp outn vocm pd ready
 
 * active operating point at the same input; with the digital supply at zero
-* the controller holds pd low
+* pd floats near vss (at most 0.12 V), low enough for the driver to be active
 alter vdig dc = 0
 op
 let vod = v(outp) - v(outn)

@@ -838,7 +838,8 @@ and an operating point that carries no bias current is refused.
        standard cells, clock of 50 MHz with 0.2 ns edges through a clock buffer, reset released at 5 ns, ``en``
        raised at 23 ns), then again with both outputs held at 0.1 V until the release; wake-up from the fall of
        ``pd``, and the ready margin from the settled output to the rise of ``ready`` at the worse release. The
-       final value comes from an operating point with the digital supply at zero, which holds ``pd`` low
+       final value comes from an operating point with the digital supply at zero, where ``pd`` floats to
+       118 mV or less and the output equals that of an operating point with ``pd`` at 0 V
    * - noise
      - .noise at 1 MHz with noiseless source resistors, divided by the gain from the pins at 1 MHz
    * - supply

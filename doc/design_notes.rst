@@ -334,7 +334,10 @@ Wake bench with the controller
 Reference point with the controller
    The wake bench takes its final value from an active operating point. With the controller in the deck, pd at dc
    comes from the registers, whose state an operating point does not fix. The reference is taken with the digital
-   supply at zero, which holds pd at 0 V, and the supply is restored for the transients, which start in reset.
+   supply at zero, and the supply is restored for the transients, which start in reset. At that operating point
+   pd floats to between 2 and 118 mV (118 mV at slow_cold, read in the CI run's op_ref.txt). The driver is fully
+   active there: its output equals the model bench's own reference, taken with pd at 0 V from a source, to within
+   1 nV at every corner of that run.
 
 Pin order of Yosys's SPICE netlist
    Yosys's ``write_spice`` after ``read_liberty -lib`` lists each cell's pins in the Liberty's order and adds no
