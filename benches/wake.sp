@@ -15,13 +15,12 @@ xdut vdd 0 inp inn outp outn vocm pd babad
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* controller on its own supply, 1.08 V at every corner, so pd reaches the
-* macro below vdd at typical and fast_hot
-vdig dvdd 0 1.08
-vclock clock_source 0 pulse(0 1.08 10n 0.2n 0.2n 9.8n 20n)
+* controller on its own supply, so pd reaches the macro below vdd at fast_hot
+vdig dvdd 0 {vdd_digital}
+vclock clock_source 0 pulse(0 {vdd_digital} 10n 0.2n 0.2n 9.8n 20n)
 xclockbuf clk clock_source dvdd 0 sg13g2_buf_2
-vreset rst_n 0 pwl(0 0 5n 0 5.2n 1.08)
-ven en 0 pwl(0 0 23n 0 23.5n 1.08)
+vreset rst_n 0 pwl(0 0 5n 0 5.2n {vdd_digital})
+ven en 0 pwl(0 0 23n 0 23.5n {vdd_digital})
 xctrl dvdd 0 clk rst_n en dvdd 0 0 dvdd dvdd pd ready babad_ctrl
 xreadyload ready_buffered ready dvdd 0 sg13g2_buf_1
 
@@ -41,11 +40,12 @@ save outp outn vocm pd ready
 
 * active operating point at the same input; with the digital supply at zero
 * pd floats near vss (at most 0.12 V), low enough for the driver to be active
+let digital = @vdig[dc]
 alter vdig dc = 0
 op
 let vod = v(outp) - v(outn)
 wrdata op_ref.txt vod pd
-alter vdig dc = 1.08
+alter vdig dc = $&digital
 
 * the transient starts in reset, so in power-down. pd falls on the third
 * clock edge after en and ready 500 ns later; the step is held to 1 ns
