@@ -23,7 +23,9 @@ set wr_singlescale
 set wr_vecnames
 save vdd pd vprobe#branch
 
-* active operating point
+* active operating point, with pd low at time zero as well, since an
+* operating point that falls back to a transient one takes the waveform
+alter @vpd[pwl] = [ 0 0 1 0 ]
 op
 let iprobe = -vprobe#branch
 wrdata bias_ref.txt iprobe
@@ -31,6 +33,7 @@ wrdata bias_ref.txt iprobe
 * release from power-down; the transient starts from the dc values
 let supply = @vsup[dc]
 alter vpd dc = $&supply
+alter @vpd[pwl] = [ 0 $&supply 100n $&supply 105n 0 ]
 tran 0.2n 1.1u
 let iprobe = -vprobe#branch
 wrdata release.txt iprobe pd

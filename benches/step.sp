@@ -1,14 +1,18 @@
 babad differential step response and static gain
 
 * the 50 ohm sources are scaled by 2050/2000 so that the pins see about
-* -0.25 V and +0.25 V; every figure is taken at the pins
+* -0.25 V and +0.25 V; every figure is taken at the pins. The step sits in
+* series sources that are zero at dc and at time zero, so that an operating
+* point that falls back to a transient one still sees the levels set below
 .include "$ROOT/spice/babad.spice"
 
 vsup vdd 0 {vdd}
 vcm vocm 0 0.6
 vpd pd 0 0
-vsp sp 0 dc 0.75 pwl(0 0.621875 50n 0.621875 51n 0.878125)
-vsn sn 0 dc 0.75 pwl(0 0.878125 50n 0.878125 51n 0.621875)
+vsp level_p 0 dc 0.75
+vsn level_n 0 dc 0.75
+vstepp sp level_p dc 0 pwl(0 0 50n 0 51n 0.25625)
+vstepn sn level_n dc 0 pwl(0 0 50n 0 51n -0.25625)
 rsp sp inp 50
 rsn sn inn 50
 xdut vdd 0 inp inn outp outn vocm pd babad
@@ -37,7 +41,7 @@ foreach name low zero high
   let level = level + 1
 end
 
-* the transient starts from the dc values, so set them to the low end
+* the transient starts at the low end and steps to the high end
 alter vsp dc = 0.621875
 alter vsn dc = 0.878125
 tran 0.05n 400n

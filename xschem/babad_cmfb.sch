@@ -23,12 +23,14 @@ T {0.74 kOhm
 linear to full scale} 320 -110 0 1 0.2 0.2 {}
 T {0.74 kOhm
 linear to full scale} 715 -75 0 0 0.2 0.2 {}
-T {short, off in power-down} 550 64 0 0 0.2 0.2 {}
+T {two short switches in series,
+off in power-down} 550 54 0 0 0.2 0.2 {}
 T {gate at vocm, ota pair density
-l 0.3} 550 184 0 0 0.2 0.2 {}
+l 0.3} 550 234 0 0 0.2 0.2 {}
 T {90 uA, 1/3.8
-of the ota tail} 550 304 0 0 0.2 0.2 {}
-T {wire estimate} 425 345 0 1 0.2 0.2 {}
+of the ota tail, trimmed for
+the output common mode} 550 324 0 0 0.2 0.2 {}
+T {wire estimate} 425 365 0 1 0.2 0.2 {}
 T {l 0.2 for source headroom
 gm/ID 17, 45 uA} 1390 -176 0 0 0.2 0.2 {}
 T {l 0.2 for source headroom
@@ -37,11 +39,13 @@ T {0.74 kOhm
 linear to full scale} 1340 -75 0 1 0.2 0.2 {}
 T {0.74 kOhm
 linear to full scale} 1740 -110 0 0 0.2 0.2 {}
-T {short, off in power-down} 1510 64 0 1 0.2 0.2 {}
+T {two short switches in series,
+off in power-down} 1510 54 0 1 0.2 0.2 {}
 T {gate at vocm, ota pair density
-l 0.3} 1510 184 0 1 0.2 0.2 {}
+l 0.3} 1510 234 0 1 0.2 0.2 {}
 T {90 uA, 1/3.8
-of the ota tail} 1510 304 0 1 0.2 0.2 {}
+of the ota tail, trimmed for
+the output common mode} 1510 324 0 1 0.2 0.2 {}
 T {master of the ota loads
 ratio 2, 89 uA} 1290 -715 0 0 0.2 0.2 {}
 T {same as MDCM
@@ -91,15 +95,17 @@ N 700 -220 620 -220 {lab=vss}
 N 700 -250 700 -500 {lab=mirror_cm}
 N 700 -190 700 -140 {lab=source_acm}
 N 520 20 600 20 {lab=vss}
-N 520 50 520 110 {lab=cascode_a}
-N 520 140 600 140 {lab=vss}
-N 520 170 520 230 {lab=tail_a}
-N 520 260 520 290 {lab=vss}
-N 520 290 520 380 {lab=vss}
-N 360 260 440 260 {lab=vbn}
-N 440 260 480 260 {lab=vbn}
-N 440 260 440 280 {lab=vbn}
-N 440 340 440 380 {lab=vss}
+N 520 50 520 70 {lab=stack_a}
+N 520 100 600 100 {lab=vss}
+N 520 130 520 160 {lab=cascode_a}
+N 520 190 600 190 {lab=vss}
+N 520 220 520 250 {lab=tail_a}
+N 520 280 520 310 {lab=vss}
+N 520 310 520 380 {lab=vss}
+N 360 280 440 280 {lab=vbn}
+N 440 280 480 280 {lab=vbn}
+N 440 280 440 300 {lab=vbn}
+N 440 360 440 380 {lab=vss}
 N 1100 -420 1100 -450 {lab=vdd}
 N 1100 -450 1100 -470 {lab=vdd}
 N 1100 -390 1100 -370 {lab=top_cm}
@@ -131,11 +137,13 @@ N 1720 -220 1640 -220 {lab=vss}
 N 1720 -250 1720 -640 {lab=vcmfb}
 N 1720 -190 1720 -140 {lab=source_bon}
 N 1540 20 1460 20 {lab=vss}
-N 1540 50 1540 110 {lab=cascode_b}
-N 1540 140 1460 140 {lab=vss}
-N 1540 170 1540 230 {lab=tail_b}
-N 1540 260 1540 290 {lab=vss}
-N 1540 290 1540 380 {lab=vss}
+N 1540 50 1540 70 {lab=stack_b}
+N 1540 100 1460 100 {lab=vss}
+N 1540 130 1540 160 {lab=cascode_b}
+N 1540 190 1460 190 {lab=vss}
+N 1540 220 1540 250 {lab=tail_b}
+N 1540 280 1540 310 {lab=vss}
+N 1540 310 1540 380 {lab=vss}
 N 2060 -420 2060 -450 {lab=vdd}
 N 2060 -450 2060 -470 {lab=vdd}
 N 2060 -390 2060 -370 {lab=top_on}
@@ -183,7 +191,7 @@ C {iopin.sym} -300 380 2 0 {name=p2 lab=vss}
 C {ipin.sym} 0 0 3 0 {name=p3 lab=vop}
 C {ipin.sym} 2060 0 3 0 {name=p4 lab=von}
 C {ipin.sym} 1100 0 3 0 {name=p5 lab=vocm}
-C {ipin.sym} 360 260 0 0 {name=p6 lab=vbn}
+C {ipin.sym} 360 280 0 0 {name=p6 lab=vbn}
 C {opin.sym} 2440 -640 0 0 {name=p7 lab=vcmfb}
 C {ipin.sym} -40 -420 0 0 {name=p8 lab=pd}
 C {ipin.sym} 1520 -700 0 0 {name=p9 lab=pdb}
@@ -211,13 +219,17 @@ C {sg13g2_pr/rppd.sym} 700 -110 0 1 {name=RSACM model=rppd spiceprefix=X w=1.5u 
 C {devices/nmos_lv.sym} 500 20 0 0 {name=MFA model=sg13_lv_nmos spiceprefix=X w=36u l=0.13u ng=12 m=1 as=7.74p ad=6.84p ps=47.16u pd=40.56u}
 C {lab_pin.sym} 480 20 0 0 {name=l11 lab=pdb}
 C {lab_pin.sym} 600 20 0 1 {name=l12 lab=vss}
-C {lab_wire.sym} 520 80 0 0 {name=l13 lab=cascode_a}
-C {devices/nmos_lv.sym} 500 140 0 0 {name=MCA model=sg13_lv_nmos spiceprefix=X w=37.5u l=0.3u ng=8 m=1 as=8.53125p ad=7.125p ps=50.515u pd=40.54u}
-C {lab_pin.sym} 480 140 0 0 {name=l14 lab=vocm}
-C {lab_pin.sym} 600 140 0 1 {name=l15 lab=vss}
-C {lab_wire.sym} 520 200 0 0 {name=l16 lab=tail_a}
-C {devices/nmos_lv.sym} 500 260 0 0 {name=MTA model=sg13_lv_nmos spiceprefix=X w=43.8u l=0.5u ng=9 m=1 as=9.052p ad=9.052p ps=52.3867u pd=52.3867u}
-C {capa.sym} 440 310 0 1 {name=CWVBN m=1 value=20f}
+C {lab_wire.sym} 520 60 0 0 {name=l41 lab=stack_a}
+C {devices/nmos_lv.sym} 500 100 0 0 {name=MGA model=sg13_lv_nmos spiceprefix=X w=36u l=0.13u ng=12 m=1 as=7.74p ad=6.84p ps=47.16u pd=40.56u}
+C {lab_pin.sym} 480 100 0 0 {name=l42 lab=pdb}
+C {lab_pin.sym} 600 100 0 1 {name=l43 lab=vss}
+C {lab_wire.sym} 520 145 0 0 {name=l13 lab=cascode_a}
+C {devices/nmos_lv.sym} 500 190 0 0 {name=MCA model=sg13_lv_nmos spiceprefix=X w=37.5u l=0.3u ng=8 m=1 as=8.53125p ad=7.125p ps=50.515u pd=40.54u}
+C {lab_pin.sym} 480 190 0 0 {name=l14 lab=vocm}
+C {lab_pin.sym} 600 190 0 1 {name=l15 lab=vss}
+C {lab_wire.sym} 520 235 0 0 {name=l16 lab=tail_a}
+C {devices/nmos_lv.sym} 500 280 0 0 {name=MTA model=sg13_lv_nmos spiceprefix=X w=43.7u l=0.5u ng=9 m=1 as=9.0313p ad=9.0313p ps=52.2756u pd=52.2756u}
+C {capa.sym} 440 330 0 1 {name=CWVBN m=1 value=20f}
 C {devices/pmos_lv.sym} 1080 -420 0 0 {name=MSCM model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1060 -420 0 0 {name=l17 lab=pd}
 C {lab_pin.sym} 1100 -470 0 0 {name=l18 lab=vdd}
@@ -243,13 +255,17 @@ C {sg13g2_pr/rppd.sym} 1720 -110 0 1 {name=RSBON model=rppd spiceprefix=X w=1.5u
 C {devices/nmos_lv.sym} 1560 20 0 1 {name=MFB model=sg13_lv_nmos spiceprefix=X w=36u l=0.13u ng=12 m=1 as=7.74p ad=6.84p ps=47.16u pd=40.56u}
 C {lab_pin.sym} 1580 20 0 1 {name=l28 lab=pdb}
 C {lab_pin.sym} 1460 20 0 0 {name=l29 lab=vss}
-C {lab_wire.sym} 1540 80 0 1 {name=l30 lab=cascode_b}
-C {devices/nmos_lv.sym} 1560 140 0 1 {name=MCB model=sg13_lv_nmos spiceprefix=X w=37.5u l=0.3u ng=8 m=1 as=8.53125p ad=7.125p ps=50.515u pd=40.54u}
-C {lab_pin.sym} 1580 140 0 1 {name=l31 lab=vocm}
-C {lab_pin.sym} 1460 140 0 0 {name=l32 lab=vss}
-C {lab_wire.sym} 1540 200 0 1 {name=l33 lab=tail_b}
-C {devices/nmos_lv.sym} 1560 260 0 1 {name=MTB model=sg13_lv_nmos spiceprefix=X w=43.8u l=0.5u ng=9 m=1 as=9.052p ad=9.052p ps=52.3867u pd=52.3867u}
-C {lab_pin.sym} 1580 260 0 1 {name=l34 lab=vbn}
+C {lab_wire.sym} 1540 60 0 1 {name=l44 lab=stack_b}
+C {devices/nmos_lv.sym} 1560 100 0 1 {name=MGB model=sg13_lv_nmos spiceprefix=X w=36u l=0.13u ng=12 m=1 as=7.74p ad=6.84p ps=47.16u pd=40.56u}
+C {lab_pin.sym} 1580 100 0 1 {name=l45 lab=pdb}
+C {lab_pin.sym} 1460 100 0 0 {name=l46 lab=vss}
+C {lab_wire.sym} 1540 145 0 1 {name=l30 lab=cascode_b}
+C {devices/nmos_lv.sym} 1560 190 0 1 {name=MCB model=sg13_lv_nmos spiceprefix=X w=37.5u l=0.3u ng=8 m=1 as=8.53125p ad=7.125p ps=50.515u pd=40.54u}
+C {lab_pin.sym} 1580 190 0 1 {name=l31 lab=vocm}
+C {lab_pin.sym} 1460 190 0 0 {name=l32 lab=vss}
+C {lab_wire.sym} 1540 235 0 1 {name=l33 lab=tail_b}
+C {devices/nmos_lv.sym} 1560 280 0 1 {name=MTB model=sg13_lv_nmos spiceprefix=X w=43.7u l=0.5u ng=9 m=1 as=9.0313p ad=9.0313p ps=52.2756u pd=52.2756u}
+C {lab_pin.sym} 1580 280 0 1 {name=l34 lab=vbn}
 C {devices/pmos_lv.sym} 2080 -420 0 1 {name=MSON model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2100 -420 0 1 {name=l35 lab=pd}
 C {lab_pin.sym} 2060 -470 0 1 {name=l36 lab=vdd}

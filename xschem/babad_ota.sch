@@ -18,14 +18,12 @@ T {0.15 V sink vds} -630 -108 0 1 0.2 0.2 {}
 T {short, off in power-down} -570 104 0 0 0.2 0.2 {}
 T {sink cascodes off
 in power-down} -350 -16 0 0 0.2 0.2 {}
-T {vdsat 0.18 at 430 uA
-slow_hot} -10 -396 0 1 0.2 0.2 {}
-T {short cascode
-sink rout x 13} -10 -176 0 1 0.2 0.2 {}
-T {short, off in power-down
-4 mV} -10 -36 0 1 0.2 0.2 {}
+T {wide for room at 0.86 V out
+l 0.4 for 1.3 nA/um off} -10 -396 0 1 0.2 0.2 {}
+T {short cascode, sink rout x 13
+gate clamped, so off in power-down} -10 -176 0 1 0.2 0.2 {}
 T {400 uA at vds 0.14} -10 104 0 1 0.2 0.2 {}
-T {240 Ohm, 1.3 / gm2} 185 -410 0 1 0.2 0.2 {}
+T {320 Ohm, tracks 1 / gm2} 185 -410 0 1 0.2 0.2 {}
 T {3.0 pF, slew 25 V/us
 at slow_cold} 185 -330 0 1 0.2 0.2 {}
 T {2 x cmfb diode, 176 uA} 590 -496 0 0 0.2 0.2 {}
@@ -34,24 +32,22 @@ power-down} 770 -496 0 0 0.2 0.2 {}
 T {l 1 for gain, gm/ID 20} 590 -316 0 0 0.2 0.2 {}
 T {l 0.15 for vgs headroom
 gm/ID 20, 176 uA} 590 -176 0 0 0.2 0.2 {}
-T {short, off in power-down
-4 to 9 mV} 910 -16 0 0 0.2 0.2 {}
-T {353 uA at vds 0.25} 910 124 0 0 0.2 0.2 {}
+T {two short switches in series,
+off in power-down, half the leak of one} 910 -16 0 0 0.2 0.2 {}
+T {353 uA at vds 0.25} 910 174 0 0 0.2 0.2 {}
 T {2 x cmfb diode, 176 uA} 1170 -496 0 1 0.2 0.2 {}
 T {short, on in
 power-down} 990 -496 0 1 0.2 0.2 {}
 T {l 1 for gain, gm/ID 20} 1170 -316 0 1 0.2 0.2 {}
 T {l 0.15 for vgs headroom
 gm/ID 20, 176 uA} 1170 -176 0 1 0.2 0.2 {}
-T {240 Ohm, 1.3 / gm2} 1585 -410 0 0 0.2 0.2 {}
+T {320 Ohm, tracks 1 / gm2} 1585 -410 0 0 0.2 0.2 {}
 T {3.0 pF, slew 25 V/us
 at slow_cold} 1585 -330 0 0 0.2 0.2 {}
-T {vdsat 0.18 at 430 uA
-slow_hot} 1790 -396 0 0 0.2 0.2 {}
-T {short cascode
-sink rout x 13} 1790 -176 0 0 0.2 0.2 {}
-T {short, off in power-down
-4 mV} 1790 -36 0 0 0.2 0.2 {}
+T {wide for room at 0.86 V out
+l 0.4 for 1.3 nA/um off} 1790 -396 0 0 0.2 0.2 {}
+T {short cascode, sink rout x 13
+gate clamped, so off in power-down} 1790 -176 0 0 0.2 0.2 {}
 T {400 uA at vds 0.14} 1790 104 0 0 0.2 0.2 {}
 T {the pair is cascoded, because its own gds holds a plain first stage to about 28 dB
 casc sits at 5/7 of vdd and follows the first-stage level at every corner
@@ -110,9 +106,7 @@ N 0 -330 0 -290 {lab=vop}
 N 0 -290 0 -250 {lab=vop}
 N -60 -330 0 -330 {lab=vop}
 N 0 -220 -80 -220 {lab=vss}
-N 0 -190 0 -110 {lab=switch_p}
-N 0 -80 -80 -80 {lab=vss}
-N 0 -50 0 30 {lab=sink_p}
+N 0 -190 0 30 {lab=sink_p}
 N 0 60 0 90 {lab=vss}
 N 0 90 0 200 {lab=vss}
 N 560 -440 220 -440 {lab=first_p}
@@ -137,9 +131,11 @@ N 560 -140 880 -140 {lab=tail}
 N 880 -140 1200 -140 {lab=tail}
 N 880 -140 880 -90 {lab=tail}
 N 880 -60 960 -60 {lab=vss}
-N 880 -30 880 50 {lab=tail_mirror}
-N 880 80 880 110 {lab=vss}
-N 880 110 880 200 {lab=vss}
+N 880 -30 880 0 {lab=tail_stack}
+N 880 30 960 30 {lab=vss}
+N 880 60 880 100 {lab=tail_mirror}
+N 880 130 880 160 {lab=vss}
+N 880 160 880 200 {lab=vss}
 N 1020 -640 1020 -570 {lab=vdd}
 N 1020 -540 1020 -570 {lab=vdd}
 N 1020 -510 1020 -420 {lab=first_n}
@@ -165,9 +161,7 @@ N 1760 -330 1760 -290 {lab=von}
 N 1760 -290 1760 -250 {lab=von}
 N 1760 -330 1820 -330 {lab=von}
 N 1760 -220 1840 -220 {lab=vss}
-N 1760 -190 1760 -110 {lab=switch_n}
-N 1760 -80 1840 -80 {lab=vss}
-N 1760 -50 1760 30 {lab=sink_n}
+N 1760 -190 1760 30 {lab=sink_n}
 N 1760 60 1760 90 {lab=vss}
 N 1760 90 1760 200 {lab=vss}
 C {iopin.sym} -1160 -640 2 0 {name=p1 lab=vdd}
@@ -176,7 +170,7 @@ C {ipin.sym} 520 -220 0 0 {name=p3 lab=vip}
 C {ipin.sym} 1240 -220 2 0 {name=p4 lab=vin}
 C {opin.sym} -60 -330 2 0 {name=p5 lab=vop}
 C {opin.sym} 1820 -330 0 0 {name=p6 lab=von}
-C {ipin.sym} 840 80 0 0 {name=p7 lab=vbn}
+C {ipin.sym} 840 130 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -640 -400 0 0 {name=p8 lab=vbp}
 C {ipin.sym} 520 -540 0 0 {name=p9 lab=vcmfb}
 C {ipin.sym} -920 -540 0 0 {name=p10 lab=pd}
@@ -205,25 +199,21 @@ C {devices/nmos_lv.sym} -620 -220 0 0 {name=M22 model=sg13_lv_nmos spiceprefix=X
 C {lab_pin.sym} -520 -220 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -340 -320 0 1 {name=l12 lab=sink_casc}
 C {lab_wire.sym} -600 -160 0 0 {name=l13 lab=sink_drop}
-C {sg13g2_pr/rppd.sym} -600 -100 0 0 {name=R10 model=rppd spiceprefix=X w=0.5u l=29u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} -600 -100 0 0 {name=R10 model=rppd spiceprefix=X w=0.5u l=33u b=0 m=1 body=vss}
 C {lab_wire.sym} -600 -20 0 0 {name=l14 lab=sink_foot}
 C {devices/nmos_lv.sym} -620 60 0 0 {name=M23 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -640 60 0 0 {name=l15 lab=pdb}
 C {devices/nmos_lv.sym} -400 -60 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -420 -60 0 0 {name=l16 lab=pd}
-C {devices/pmos_lv.sym} 20 -440 0 1 {name=M11 model=sg13_lv_pmos spiceprefix=X w=300u l=0.3u ng=60 m=1 as=58.5p ad=57p ps=333.4u pd=322.8u}
+C {devices/pmos_lv.sym} 20 -440 0 1 {name=M11 model=sg13_lv_pmos spiceprefix=X w=500u l=0.4u ng=100 m=1 as=96.5p ad=95p ps=548.6u pd=538u}
 C {devices/nmos_lv.sym} 20 -220 0 1 {name=M13 model=sg13_lv_nmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u}
 C {lab_pin.sym} 40 -220 0 1 {name=l17 lab=sink_casc}
 C {lab_pin.sym} -80 -220 0 0 {name=l18 lab=vss}
-C {lab_wire.sym} 0 -150 0 1 {name=l19 lab=switch_p}
-C {devices/nmos_lv.sym} 20 -80 0 1 {name=M15 model=sg13_lv_nmos spiceprefix=X w=60u l=0.13u ng=12 m=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u}
-C {lab_pin.sym} 40 -80 0 1 {name=l20 lab=pdb}
-C {lab_pin.sym} -80 -80 0 0 {name=l21 lab=vss}
 C {lab_wire.sym} 0 -10 0 1 {name=l22 lab=sink_p}
 C {devices/nmos_lv.sym} 20 60 0 1 {name=M17 model=sg13_lv_nmos spiceprefix=X w=210u l=0.5u ng=42 m=1 as=41.4p ad=39.9p ps=236.56u pd=225.96u}
 C {lab_pin.sym} 40 60 0 1 {name=l23 lab=vbn}
 C {lab_wire.sym} 400 -440 0 0 {name=l24 lab=first_p}
-C {sg13g2_pr/rppd.sym} 220 -400 0 0 {name=R1 model=rppd spiceprefix=X w=2u l=1.6u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 220 -400 0 0 {name=R1 model=rppd spiceprefix=X w=2u l=2.2u b=0 m=1 body=vss}
 C {lab_wire.sym} 220 -360 0 0 {name=l25 lab=zero_p}
 C {sg13g2_pr/cap_cmim.sym} 220 -320 0 0 {name=C1 model=cap_cmim spiceprefix=X w=45u l=45u m=1}
 C {devices/pmos_lv.sym} 540 -540 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=120u l=1u ng=24 m=1 as=24.3p ad=22.8p ps=139.72u pd=129.12u}
@@ -238,8 +228,12 @@ C {lab_pin.sym} 640 -220 0 1 {name=l30 lab=vss}
 C {lab_wire.sym} 720 -140 0 0 {name=l31 lab=tail}
 C {devices/nmos_lv.sym} 860 -60 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=16 m=1 as=16.7p ad=15.2p ps=96.68u pd=86.08u}
 C {lab_pin.sym} 960 -60 0 1 {name=l32 lab=vss}
-C {lab_wire.sym} 880 10 0 0 {name=l33 lab=tail_mirror}
-C {devices/nmos_lv.sym} 860 80 0 0 {name=M5 model=sg13_lv_nmos spiceprefix=X w=165u l=0.5u ng=33 m=1 as=32.1p ad=32.1p ps=182.84u pd=182.84u}
+C {lab_wire.sym} 880 -15 0 0 {name=l49 lab=tail_stack}
+C {devices/nmos_lv.sym} 860 30 0 0 {name=M25 model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=16 m=1 as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {lab_pin.sym} 840 30 0 0 {name=l50 lab=pdb}
+C {lab_pin.sym} 960 30 0 1 {name=l51 lab=vss}
+C {lab_wire.sym} 880 80 0 0 {name=l33 lab=tail_mirror}
+C {devices/nmos_lv.sym} 860 130 0 0 {name=M5 model=sg13_lv_nmos spiceprefix=X w=165u l=0.5u ng=33 m=1 as=32.1p ad=32.1p ps=182.84u pd=182.84u}
 C {devices/pmos_lv.sym} 1040 -540 0 1 {name=M10 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1060 -540 0 1 {name=l34 lab=pdb}
 C {devices/pmos_lv.sym} 1220 -540 0 1 {name=M8 model=sg13_lv_pmos spiceprefix=X w=120u l=1u ng=24 m=1 as=24.3p ad=22.8p ps=139.72u pd=129.12u}
@@ -251,17 +245,13 @@ C {lab_wire.sym} 1200 -290 0 1 {name=l38 lab=pair_n}
 C {devices/nmos_lv.sym} 1220 -220 0 1 {name=M2 model=sg13_lv_nmos spiceprefix=X w=80u l=0.15u ng=16 m=1 as=16.7p ad=15.2p ps=96.68u pd=86.08u}
 C {lab_pin.sym} 1120 -220 0 0 {name=l39 lab=vss}
 C {lab_wire.sym} 1360 -440 0 0 {name=l40 lab=first_n}
-C {sg13g2_pr/rppd.sym} 1540 -400 0 1 {name=R2 model=rppd spiceprefix=X w=2u l=1.6u b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1540 -400 0 1 {name=R2 model=rppd spiceprefix=X w=2u l=2.2u b=0 m=1 body=vss}
 C {lab_wire.sym} 1540 -360 0 1 {name=l41 lab=zero_n}
 C {sg13g2_pr/cap_cmim.sym} 1540 -320 0 1 {name=C2 model=cap_cmim spiceprefix=X w=45u l=45u m=1}
-C {devices/pmos_lv.sym} 1740 -440 0 0 {name=M12 model=sg13_lv_pmos spiceprefix=X w=300u l=0.3u ng=60 m=1 as=58.5p ad=57p ps=333.4u pd=322.8u}
+C {devices/pmos_lv.sym} 1740 -440 0 0 {name=M12 model=sg13_lv_pmos spiceprefix=X w=500u l=0.4u ng=100 m=1 as=96.5p ad=95p ps=548.6u pd=538u}
 C {devices/nmos_lv.sym} 1740 -220 0 0 {name=M14 model=sg13_lv_nmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u}
 C {lab_pin.sym} 1720 -220 0 0 {name=l42 lab=sink_casc}
 C {lab_pin.sym} 1840 -220 0 1 {name=l43 lab=vss}
-C {lab_wire.sym} 1760 -150 0 0 {name=l44 lab=switch_n}
-C {devices/nmos_lv.sym} 1740 -80 0 0 {name=M16 model=sg13_lv_nmos spiceprefix=X w=60u l=0.13u ng=12 m=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u}
-C {lab_pin.sym} 1720 -80 0 0 {name=l45 lab=pdb}
-C {lab_pin.sym} 1840 -80 0 1 {name=l46 lab=vss}
 C {lab_wire.sym} 1760 -10 0 0 {name=l47 lab=sink_n}
 C {devices/nmos_lv.sym} 1740 60 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=210u l=0.5u ng=42 m=1 as=41.4p ad=39.9p ps=236.56u pd=225.96u}
 C {lab_pin.sym} 1720 60 0 0 {name=l48 lab=vbn}
