@@ -73,9 +73,14 @@ predict: netlist gmid
 	$(PYTHON) model/predict.py --tables build/gmid/tables.json --report build/predict/report.md
 	@cat build/predict/report.md
 
-# the whole driver at the typical corner, one bench after the other
+# the whole driver at the typical corner, the benches side by side with one ngspice thread each; every bench
+# runs and the target fails if any of them missed a row or gave no figure
+JOBS ?= $(shell nproc)
 typical: netlist layout ctrl model
-	@for bench in $(BENCHES); do signoff sim signoff/babad.toml $$bench --corner typical || exit 1; done
+	@mkdir -p build/typical
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
+	  'signoff sim signoff/babad.toml BENCH --corner typical --out build/typical/BENCH >build/typical/BENCH.log 2>&1; \
+	   status=$$?; cat build/typical/BENCH.log; exit $$status'
 
 # every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log; it runs
 # them all and exits non-zero if any run missed a row or gave no figure

@@ -50,18 +50,15 @@ Offset of the schematic pair overstated
    traced device by device. The drawn core is the netlist that stands for silicon, and the stretch row is met there
    with 0.27 mV to spare, less than the standard error of a sigma taken from 30 samples (0.36 mV).
 
-Open-loop gain at the hot corners (open)
-   The cascoded first stage and the second stage give 63.5 dB at typical but 57.2 dB at slow_hot_lowrc, 58.7 dB at
-   slow_hot and 59.4 dB at fast_hot (``loop_dm``), against 60 dB. At ss and 125 C the NMOS stack (tail, pair,
-   cascode) sits within 10 to 30 mV of saturation, and the only way to give it room is a lower second-stage VSG,
-   which starves the load at fast_hot, where the load's source-drain voltage equals that VSG (about 0.36 V). With
-   the high output at 0.85 V and 1.08 V the second-stage PMOS also drops into triode, which costs about 2 dB at full
-   scale. The second-stage PMOS width cannot simply grow, because in power-down it leaks into the floating outputs
-   and on through the feedback network, which is half of the power-down current and scales with its W/L. A PMOS
-   cascode on the loads does not fit without a level shift before the second stage.
+Open-loop gain at the hot corners
+   The first cut gave 63.5 dB at typical but 57.2 dB at slow_hot_lowrc, 58.7 dB at slow_hot and 59.4 dB at
+   fast_hot (``loop_dm``, OTA core extracted), against 60 dB. At ss and 125 C the NMOS stack (tail, pair, cascode)
+   sits within 10 to 30 mV of saturation, and with the high output at 0.85 V and 1.08 V the second-stage PMOS drops
+   into triode, which costs 2 to 3 dB at full scale. Each output also sees Rf to the virtual ground, which held the
+   second stage near 27 dB even with ideal devices. The second-stage PMOS could not simply grow, because in
+   power-down it leaks into the floating outputs, which was half of the power-down current.
 
-   Eight attempts were run with the sign-off benches on resized netlists (a0 at slow_hot / slow_hot_lowrc /
-   fast_hot, in dB):
+   Eight attempts first resized the OTA alone (a0 at slow_hot / slow_hot_lowrc / fast_hot, in dB):
 
    #. load 180/1 with a matching diode: 59.3 / 58.1 / 60.3, common-mode margin 58.8 deg
    #. second stage 600/0.4: 60.6 / 59.4 / 59.1, power-down 2.43 uA
@@ -75,15 +72,68 @@ Open-loop gain at the hot corners (open)
       worst bandwidth 33 MHz, worst settling 51 ns, and without its nulling resistor the differential loop still
       kept 64 deg, so the resistor no longer mattered to the margin
 
-   None meets every row, and the last one trades 0.11 uA of the power-down reserve and 19 MHz of bandwidth for the
-   gain, so the first cut was kept. Less leakage elsewhere in power-down would let the second stage widen (attempt 4
-   meets the gain), and a level-shifted second stage would make room for a cascoded load.
+   None met every row. The repair that was kept combines three changes, each measured on its own first:
+
+   * The feedback network is a ladder of 30 identical rppd units per side (300 Ohm, 8 um x 8.975 um), with Rin of
+     10 units and Rf of 20 units. At 9 kOhm instead of 6 kOhm each output sees 167 uS through Rf instead of
+     250 uS. The unit count lets taps for gains of four and one fall at 6 and 15 units.
+   * Power-down current is moved to the second stage. The sink switches M15 and M16 are gone, because the short
+     sink cascodes M13 and M14, whose gate is clamped in power-down, block the same path. The tail switch (M6, M25)
+     and each DDA footer (MFA and MGA, MFB and MGB) are two short devices in series, which cuts the path through the
+     cascodes from 252 to 125 nA and the path through the DDA pairs from 333 to 112 nA. The second stage then grows
+     from 300/0.3 to 500/0.4, since at L = 0.4 um it leaks 1.31 nA/um against 1.68 nA/um at 0.3 um.
+   * R10 is 33 um long instead of 29 um, which lifts the sink cascode gate and gives the low-side sink more room.
+
+   The nulling resistors went from 1.6 to 2.2 um (319 Ohm at typical), which took the differential margin at
+   fast_hot from 64.9 to 68.2 deg with the wider second stage. Rz gm2 is now 2.0 to 2.3 at typical, slow_hot,
+   slow_hot_lowrc and fast_hot, and still tracks because both follow the rppd sheet and the constant-gm bias.
+
+   Attempts on this route, each read with ``signoff sim`` on the schematics at full-scale output (a0 in dB; the
+   last column has the OTA input raised to 0.72 V by a source common mode of 0.785 V in ``loop_dm``, as at gain
+   four):
+
+   ========= =============== ========= ========= =============== ===============
+   attempt   slow_hot_lowrc  slow_hot  fast_hot  ff, 1.08 V,     slow_hot_lowrc,
+                                                 125 C           input 0.72 V
+   ========= =============== ========= ========= =============== ===============
+   first cut 57.2            58.7      59.4      54.6            56.0
+   1         58.8            60.4      61.5      56.1            57.5
+   2         58.9            60.4      61.7      56.1            57.5
+   3         60.6            61.8      61.3      56.7            59.4
+   4         61.3            62.4      60.7      56.6            60.2
+   5         60.8            62.1      61.9      57.2            59.6
+   6         60.9            62.1      61.4      56.9            59.7
+   7         61.5            62.7      61.9      57.8            60.4
+   8, kept   61.1            62.3      62.1      57.6            59.9
+   ========= =============== ========= ========= =============== ===============
+
+   #. the ladder alone; the differential margin at fast_hot fell from 71.8 to 65.8 deg
+   #. as 1, with the sink switches removed
+   #. as 2, with the second stage at 450/0.3
+   #. as 2, with the second stage at 600/0.3, which shrinks the load's room at fast_hot
+   #. as 2, with the second stage at 500/0.4; margin 64.3 deg at fast_hot
+   #. as 2, with the second stage at 470/0.3 and R10 at 37 um, which adds 32 uA at typical; this second stage
+      without the stacked switches drew 2.41 uA in power-down
+   #. stacked switches and the second stage at 540/0.4, which draws 1.91 uA in power-down
+   #. stacked switches, the second stage at 500/0.4, Rz at 2.2 um, R10 at 33 um and the DDA tails at 43.7 um
+
+   The kept design gives 1.80 uA in power-down at fast_hot (long holds, schematic), 1.40 mA at typical, a
+   differential margin of 68.2 deg at fast_hot and 18.4 nV/rtHz at slow_hot on the schematics. The cascode gate at
+   8/11 of vdd instead of 5/7 was tried on the kept design and changed no figure by more than 0.1 dB, so the
+   divider stays. The ff, 1.08 V, 125 C crossing still misses (57.6 dB), because the high output leaves the second
+   stage 28 mV above saturation and the pair is in triode there. With the OTA input at 0.72 V slow_hot_lowrc gives
+   59.9 dB, so the gain-four row of the programmable gain starts 0.1 dB short.
+
+Phase margin left for the gain gates
+   The programmable gain will add the selected gate and two off gates to each OTA input. ``loop_dm`` at fast_hot
+   with 50 fF more from each OTA input to ground gave 66.3 deg against 68.2 deg without it, on the schematics, so
+   the kept ladder leaves about 1.9 deg for the gates' 0.05 pF.
 
 Open-loop gain, stage by stage
-   The tables below are from ``signoff sim sweeps/analysis.toml stages --corner CORNER --schematic`` on the
-   schematics of the first cut, wire estimates included. The loop stays closed and is excited by a current at the
+   The tables below are from ``make analysis`` (``signoff sim sweeps/analysis.toml stages --corner CORNER
+   --schematic``) on the schematics of the kept design. The loop stays closed and is excited by a current at the
    feedback nodes, as in ``loop_dm``, so the totals equal that bench's a0 to 0.01 dB. Full scale is +0.25 V at the
-   pins, with the high output near 0.85 V on the plus side. Conductances are per side in uS. The rest at the output
+   pins, with the high output near 0.86 V on the plus side. Conductances are per side in uS. The rest at the output
    is gm11 over the second-stage gain less the two device terms, which is the feedback network (Rf to the virtual
    ground) and the CMFB sense dividers.
 
@@ -91,19 +141,19 @@ Open-loop gain, stage by stage
    corner, input    first   second  total   load M7+M9  pair M1, M3  M11       sink    rest    gm11
                     dB      dB      dB      uS          uS           uS        uS      uS      mS
    ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
-   typical, zero    40.2    24.1    64.2    18.3        13.4         76        32      258     5.87
-   typical, full    40.1    23.4    63.5    17.5        13.6         142       23      260     5.78
-   slow_hot, zero   37.4    23.5    60.9    17.8        20.7         85        40      231     5.29
-   slow_hot, full   37.2    21.5    58.7    16.7        22.8         264       27      233     5.20
-   slow_hot_lowrc,  37.2    22.9    60.1    20.7        24.4         103       49      281     6.01
+   typical, zero    39.9    28.0    67.9    19.3        13.1         60        30      175     6.64
+   typical, full    39.9    27.3    67.3    18.7        13.3         113       22      147     6.58
+   slow_hot, zero   37.3    27.2    64.6    19.3        19.4         67        35      157     5.94
+   slow_hot, full   37.2    25.1    62.3    18.4        20.1         208       26      92      5.87
+   slow_hot_lowrc,  37.2    26.7    63.9    22.5        22.5         82        42      191     6.78
    zero
-   slow_hot_lowrc,  36.8    20.5    57.2    19.3        28.2         360       34      290     5.90
+   slow_hot_lowrc,  37.0    24.1    61.1    21.4        23.8         284       30      102     6.69
    full
-   fast_hot, zero   35.7    24.5    60.2    42.2        20.2         84        48      282     6.95
-   fast_hot, full   35.6    23.8    59.4    38.3        20.6         138       35      283     6.89
-   ff, 1.08 V,      34.3    23.5    57.9    39.6        28.7         114       49      282     6.68
+   fast_hot, zero   34.7    28.3    63.0    49.7        19.7         65        44      191     7.77
+   fast_hot, full   34.7    27.4    62.1    46.1        19.9         108       33      189     7.73
+   ff, 1.08 V,      33.7    27.3    60.9    46.4        26.8         92        43      191     7.51
    125 C, zero
-   ff, 1.08 V,      33.9    20.7    54.6    35.1        32.5         423       34      300     6.56
+   ff, 1.08 V,      33.5    24.1    57.6    42.1        28.6         341       32      90      7.41
    125 C, full
    ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
 
@@ -112,61 +162,57 @@ Open-loop gain, stage by stage
    ================ =============== =============== =============== =============== ===============
    corner           M1 pair         M3 cascode      M7 load         M11 second      M17 sink
    ================ =============== =============== =============== =============== ===============
-   typical          130 mV, 3.49    102 mV, 3.49    274 mV, 1.70    209 mV, 6.44    17 mV, 7.13
-                    mS, 330 uS      mS, 179 uS      mS, 17.5 uS     mS, 142 uS      mS, 502 uS
-   slow_hot         29 mV, 3.22     13 mV, 2.80     229 mV, 1.48    40 mV, 5.63     7 mV, 5.96
-                    mS, 413 uS      mS, 207 uS      mS, 16.7 uS     mS, 264 uS      mS, 532 uS
-   slow_hot_lowrc   20 mV, 3.70     5 mV, 3.18      233 mV, 1.65    28 mV, 6.36     0 mV, 6.77
-                    mS, 485 uS      mS, 249 uS      mS, 19.3 uS     mS, 360 uS      mS, 651 uS
-   fast_hot         145 mV, 4.21    105 mV, 3.76    124 mV, 1.89    278 mV, 7.44    25 mV, 7.70
-                    mS, 457 uS      mS, 217 uS      mS, 38.3 uS     mS, 138 uS      mS, 601 uS
-   ff, 1.08 V,      -7 mV, 4.07     17 mV, 3.64     133 mV, 1.85    19 mV, 6.99     17 mV, 7.48
-   125 C            mS, 624 uS      mS, 256 uS      mS, 35.1 uS     mS, 423 uS      mS, 612 uS
+   typical          130 mV, 3.48    126 mV, 3.48    250 mV, 1.69    215 mV, 7.07    39 mV, 7.29
+                    mS, 329 uS      mS, 175 uS      mS, 18.7 uS     mS, 113 uS      mS, 461 uS
+   slow_hot         30 mV, 3.21     40 mV, 2.79     200 mV, 1.48    48 mV, 6.19     38 mV, 6.14
+                    mS, 409 uS      mS, 183 uS      mS, 18.4 uS     mS, 209 uS      mS, 460 uS
+   slow_hot_lowrc   22 mV, 3.68     34 mV, 3.17     203 mV, 1.64    37 mV, 7.02     33 mV, 7.00
+                    mS, 479 uS      mS, 210 uS      mS, 21.4 uS     mS, 284 uS      mS, 539 uS
+   fast_hot         145 mV, 4.20    131 mV, 3.74    97 mV, 1.88     286 mV, 8.14    58 mV, 7.89
+                    mS, 455 uS      mS, 210 uS      mS, 46.1 uS     mS, 108 uS      mS, 534 uS
+   ff, 1.08 V,      -6 mV, 4.05     44 mV, 3.63     104 mV, 1.84    28 mV, 7.72     51 mV, 7.69
+   125 C            mS, 617 uS      mS, 226 uS      mS, 42.1 uS     mS, 341 uS      mS, 531 uS
    ================ =============== =============== =============== =============== ===============
 
-   What limits each stage:
+   What limits each stage now:
 
-   * Second stage, every corner: the feedback network. Rf to the virtual ground and the sense dividers take 230 to
-     300 uS, against 76 to 114 uS of M11 and 32 to 49 uS of the cascoded sink at zero input, so even ideal devices
-     would leave gm11 times 4 kOhm, about 27 dB. At full scale M11 of the high side comes within 19 to 40 mV of
-     its saturation voltage at 1.08 V, its gds rises three to four times, and the stage loses 2 to 3 dB. That is
-     the largest single loss at slow_hot, slow_hot_lowrc and the ff, 1.08 V, 125 C crossing.
-   * First stage at ss and 125 C: the pair and its cascode. M1 and M3 sit 5 to 30 mV above their saturation
-     voltage, so the cascode gives only 13 times instead of 20 and the pair side (22.8 to 28.2 uS) outweighs the
-     load.
-   * First stage at ff: the load. At fast_hot the room for M7 is 0.37 V and it runs at gm/gds 40 to 50, so the load
-     (38 to 47 uS) takes twice the conductance of the pair side. A cascode on the load does not fit there (finding
-     16 of the design review).
+   * Second stage at 1.08 V and 125 C: the high output leaves M11 28 to 48 mV above its saturation voltage, and its
+     conductance rises three to four times from zero to full scale. It is still the largest single loss at
+     slow_hot_lowrc and at the ff, 1.08 V, 125 C crossing.
+   * First stage at ss and 125 C: the pair and its cascode, 22 to 40 mV above saturation, so the pair side (20 to
+     24 uS) equals the load.
+   * First stage at ff: the load. At fast_hot M7 has 97 mV of room and the load takes 46 to 50 uS against 20 uS of
+     the pair side, because the wider second stage runs at a lower VSG, which is the load's room.
 
 Power-down current, branch by branch
-   From ``signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic`` on the same schematics. The
-   macro is active for 1 us and then held in power-down, first with pd at vdd (1.32 V) and then at 1.08 V. Each
-   device that meets vdd is read at the end of both holds. The two holds differ by at most 10 nA in any branch (the keeper M2 of the pd level restorer).
-   The total from vdd is 1.823 uA.
+   From ``make analysis`` (``signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic``) on the
+   same schematics. The macro is active for 1 us and then held in power-down for 10 us with pd at vdd (1.32 V) and
+   for 10 us with pd at 1.08 V. Each device that meets vdd is read at the end of both holds. The stacked switches'
+   middle nodes take several microseconds to settle, so a 1.5 us hold read the cascode path at a quarter of its
+   final value. The two holds differ by at most 10 nA in any branch (the keeper M2 of the pd level restorer). The
+   total from vdd is 1.795 uA.
 
    ======================================== ============ =============================================
    branch                                   current nA   set by
    ======================================== ============ =============================================
-   second stage M11 + M12, into the outputs 1010         M11 and M12 themselves (300/0.3, gate at vdd),
-                                                         about 0.8 uA leaves through Rf and Rin to the
-                                                         input pins and the rest through the sinks
-   vcmfb pull-up MPU into the DDA pairs     333          DDA footers MFA and MFB (36/0.13), whose drains
-                                                         sit at 0.66 V while the pairs' gates follow the
-                                                         outputs at 0.75 V
-   first-stage pull-ups M9 + M10            252          the cascodes M3 and M4 (240/1), with the tail
-                                                         switch M6 lifting their source to 0.17 V
+   second stage M11 + M12, into the outputs 1313         M11 and M12 themselves (500/0.4, gate at vdd);
+                                                         the outputs float and pass it on through Rf
+                                                         and Rin to the input pins and the sinks
+   vcmfb pull-up MPU into the DDA pairs     112          the stacked DDA footers (36/0.13 twice), whose
+                                                         middle node rises to 52 mV
+   first-stage pull-ups M9 + M10            125          the cascodes M3 and M4 (240/1), with the
+                                                         stacked tail switch lifting their source to
+                                                         0.20 V
    bias K = 8 mirror M25                    38           M25 itself (64.5/0.5)
    bias pdb inverter M8                     27           M8 itself (2/0.13)
-   bias M15, M18                            16 + 16      M15 and M18 themselves
+   bias M15, M18                            16 + 9       M15 and M18 themselves
    OTA divider switch M19, sink bias M20    15 + 15      the switches themselves
    CMFB divider switches, three             28           the switches themselves (1/0.13)
-   CMFB reference diode MDREF               10           MDREF itself
-   bias M2, M4, M6, M23 and the rest        25           each device itself
+   bias M2, M4, M6, M23, CMFB MDREF         28           each device itself
    ======================================== ============ =============================================
 
-   M11 and M12 are more than half of the current. Every added um of second-stage width costs about 1.7 nA at fast_hot,
-   and the power-down reserve (0.18 uA) is worth about 100 um, a third of today's width. The next largest share is
-   the vcmfb pull-up, whose path through the DDA pairs a stacked DDA footer would cut.
+   M11 and M12 are now three quarters of the current. Each added um of second-stage width costs 1.31 nA at
+   L = 0.4 um, and the 0.1 uA left to the 1.9 uA goal is worth about 40 um per side.
 
 Crossings on the drawn core (open)
    ``make crossings`` was run once with the drawn OTA core extracted (the other blocks schematic), every bench but
@@ -246,6 +292,15 @@ Output common mode 175 mV high
 Load ratio of 3 and the common-mode margin
    With a load ratio of 3 the higher sense gain left the common-mode margin at 58.5 deg at fast_hot. The ratio of 2
    gives 63.2 deg.
+
+Output common mode with the wider second stage
+   With the resized OTA the output common mode at zero input sat 9.1 mV below vocm at slow_hot and 8.6 mV at
+   slow_hot_lowrc, and 6 mV above it at full scale, on the schematics. The wider second stage runs at a lower VSG,
+   so the first-stage outputs sit higher and the loads, with less room, carry less current at a given vcmfb, which
+   the DDA must make up off balance. The error moves by about 17 mV per um of DDA tail width (41.5 um gave +31 mV
+   and 46 um gave -45 mV at zero input), so the tails were trimmed from 43.8 to 43.7 um, which centres the zero and
+   full-scale errors (7.8 mV at most on the schematics). That sensitivity means the output common mode follows the
+   match of the DDA tails to the OTA tail to about 1 mV per 0.1 %.
 
 Layout
 ------
@@ -347,6 +402,15 @@ Pin order of Yosys's SPICE netlist
 
 Testbenches
 -----------
+
+Operating point lost at slow_cold
+   With the 30-unit ladder the operating point at slow_cold no longer converged by Newton iteration, gmin stepping
+   or source stepping, and ngspice fell back to a transient operating point, which takes each source's value at
+   time zero. The step bench's three operating points then all came out at the low end of the step, and the bench
+   stopped with no amplitude. The same netlist with ideal 300 Ohm resistors converged, so the cause is the 60 rppd
+   instances, whose iterations ran to voltages past the model's limit. The step now sits in series sources that are
+   zero at dc and at time zero, and the bias start-up bench sets pd low in its waveform for its reference point, so
+   both benches see the intended levels whichever method finds the operating point.
 
 Tian loop gain at an unstable inner loop
    The measurement refuses a loop gain that is negative at low frequency. This caught the common-mode break above,

@@ -38,7 +38,9 @@ First review
      - An L-C break of the common-mode loop at vcmfb lets the test source drive the load gates, so the pole at
        vcmfb disappears and the margin reads 4 to 16 deg high.
      - serious
-     - The common-mode loop is opened at the DDA sense inputs by double injection and never at vcmfb.
+     - The common-mode loop is opened by double injection and never at vcmfb. It is opened at the OTA outputs,
+       where the CMFB path and the common-mode path through the feedback network both start, because an opening
+       at the DDA sense inputs leaves the path through the network closed (design notes).
      - ``loop_cm.pm_deg`` at every corner
    * - 4
      - Gain taken against the 50 Ohm source is 2 x 2000/2050, a 2.4 % error at every corner.
@@ -201,3 +203,118 @@ operating point, and by reading the plan and the netlists.
      - Every new bias string is opened in power-down so that no path from vdd to vss conducts, and each new switch
        is sized for the power-down reserve. No new string was added.
      - ``supply.ipd_ua`` at fast_hot
+
+Review of the drawn design and of the gain plan
+-----------------------------------------------
+
+The landed design, with the OTA core drawn and extracted, the model, the controller and its flow, was read for
+faults in the layout and its extraction, in the benches and measurements, and in the model and the logic. Each
+case was measured on a copy of the design as it stood. The revised plan for the gain repair and the programmable
+gain was then worked through by hand and by two runs on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The core's supply and ground rails were 1 um Metal1 with one pin each, and the sink and tail currents
+       reached vss through two 0.8 um jumpers at about 1.16 mA/um at fast_hot, over the kit's 1 mA/um. The drop
+       shifts the sink mirror, and a capacitance-only extraction cannot see it.
+     - serious
+     - Supply and ground run on upper metal, every segment within the kit's current density at fast_hot, with the
+       current of each strap recorded.
+     - the strap-current table in the design notes, from a fast_hot operating point of the kept design
+   * - 22
+     - The Miller branch used single cuts, each 9 to 20 Ohm against an Rz near 240 Ohm, which breaks the tracking
+       of Rz with 1/gm2, unseen by the extraction.
+     - serious
+     - At least two by two cuts at every via in a current path and in the Miller branch.
+     - the via-count table in the design notes; ``loop_dm.pm_deg`` at every corner
+   * - 23
+     - first_p sat beside the vcmfb gate bar in both load rows and first_n never did (20.65 against 8.42 fF to
+       vcmfb, totals 7.4 % apart), which turns common mode into differential on the high-impedance nodes.
+     - serious
+     - The halves are mirrored with equal neighbours, and every node pair's extracted capacitance is within 2 %.
+     - the extracted node-pair table in the design notes
+   * - 24
+     - The input pair ran ABBA four times over, so both edge fingers were vip, with one dummy at each end, and a
+       pair_n riser crossed the vip strap. The offset from edge stress lies outside the mismatch run.
+     - serious
+     - ABBA BAAB with two dummies at each end, and the pins and risers of both sides mirrored.
+     - ``offset.vos_mv`` on the drawn core; the node-pair table
+   * - 25
+     - The controller bench accepted ready up to one period late, so a controller with one more register stage
+       before ready passed, and the reset test skipped edges 25 to 31.
+     - serious
+     - An independent cycle count is the bench's reference, so early and late by one period both fail, and the
+       reset test checks every edge.
+     - not built yet: it comes with the controller's gain selects
+   * - 26
+     - The supply bench left the controller out. On its own supply at fast_hot it drew 13.3 uA with the clock
+       running and 1.22 uA with the clock stopped.
+     - serious
+     - The power-down row counts vdd and the pins, as the macro's supply. The controller's current on its own
+       supply in power-down is printed beside it, with the clock running and stopped, and the datasheet gives
+       both.
+     - ``supply.digital_pd_ua`` and ``supply.digital_leak_ua``, recorded as goals at every corner
+   * - 27
+     - The first power-down hold was still climbing inside its window (1.707, 1.810 and 1.828 uA at 2.0, 2.4 and
+       2.5 us at fast_hot), so the figure came from the second hold alone.
+     - moderate
+     - Each hold is long enough to be flat, and a window that still moves by more than 1 % fails the bench.
+     - ``supply.ipd_ua`` at fast_hot; the supply measurement's tests
+   * - 28
+     - An offset sigma from 30 samples has a standard error of 0.36 mV, more than the 0.27 mV margin of the
+       stretch row.
+     - moderate
+     - 100 fixed-seed samples, with the 95 % upper bound of sigma printed beside it.
+     - ``offset.vos_mv`` over 100 samples and its upper bound
+   * - 29
+     - The model's wake-up was a first-order lag tuned to the 0.1 % point alone, 18.0 ns against 34.8 ns at the
+       50 % point at typical.
+     - moderate
+     - A delay and a lag from continuous states, fitted to the 50 % and 0.1 % points.
+     - not built yet
+   * - 30
+     - ``make typical`` ran its benches one after the other, 9 min 18 s on 8 cores.
+     - moderate
+     - The benches run side by side, one ngspice thread each.
+     - not built yet
+   * - 31
+     - A capacitor across the OTA inputs at gain one only adds a pole to the feedback factor, 54.5 deg at 94 MHz
+       falling to 20 deg at 0.5 pF.
+     - serious
+     - Gain one is stabilised by a switched resistor and capacitor in series across the OTA inputs, or by a
+       Miller capacitance raised by half at gain one.
+     - not built yet: it comes with the programmable gain
+   * - 32
+     - The gain gates' capacitance on each OTA input takes gain two under 60 deg (61.3 deg at 0.1 pF, 57.3 deg at
+       0.2 pF), while a 150 Ohm gate needs 0.15 to 0.3 pF.
+     - serious
+     - The three gates together add at most 0.05 pF to each OTA input, and the ladder's resistance is set with
+       that budget.
+     - the kept ladder leaves 1.9 deg for 50 fF on each OTA input at fast_hot (``loop_dm`` with the capacitors
+       added, schematics; design notes); the gates themselves are not built yet
+   * - 33
+     - A 150 Ohm gate adds 3.85 nV/rtHz at the pins at gain two, which takes the noise to 18.4 to 18.8 nV/rtHz.
+     - moderate
+     - The ladder, the gate size and the noise are set together, with 19 nV/rtHz as the target at gain two.
+     - ``noise.vin_nv`` at every corner; the gates are not built yet
+   * - 34
+     - At gain four the OTA input sits at 0.72 V, where the first cut's gain fell from 57.2 to 56.0 dB at
+       slow_hot_lowrc.
+     - moderate
+     - Every gain candidate is also read with the OTA input at 0.72 V, and a row will hold the gain at gain four.
+     - every attempt of the gain repair was read there (design notes); the kept design gives 59.9 dB; the row
+       comes with the programmable gain
+   * - 35
+     - A gain change whose make coincides with the edge at which pd rises would hold both selects through the
+       whole power-down.
+     - moderate
+     - A pending break completes on the next edge whatever pd does.
+     - not built yet: it comes with the controller's gain selects

@@ -36,7 +36,7 @@ foreach name zero full
   echo "case $name: outp $&v(outp) outn $&v(outn) first_p $&v(xota.first_p) first_n $&v(xota.first_n) tail $&v(xota.tail) vcmfb $&v(vcmfb)"
 
   * devices of the signal path, both sides
-  foreach dev xm1 xm2 xm3 xm4 xm13 xm14 xm15 xm16 xm17 xm18
+  foreach dev xm1 xm2 xm3 xm4 xm13 xm14 xm17 xm18
     let ids = @n.xota.{$dev}.nsg13_lv_nmos[ids]
     let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
     let vdss = @n.xota.{$dev}.nsg13_lv_nmos[vdss]
@@ -65,14 +65,10 @@ foreach name zero full
   let r3 = 1 / @n.xota.xm4.nsg13_lv_nmos[gds]
   let gcasc_n = 1 / (r1 + r3 + (@n.xota.xm4.nsg13_lv_nmos[gm] + @n.xota.xm4.nsg13_lv_nmos[gmb]) * r1 * r3)
   let r13 = 1 / @n.xota.xm13.nsg13_lv_nmos[gds]
-  let r15 = 1 / @n.xota.xm15.nsg13_lv_nmos[gds]
-  let r17 = 1 / @n.xota.xm17.nsg13_lv_nmos[gds]
-  let rlow = r15 + r17 + (@n.xota.xm15.nsg13_lv_nmos[gm] + @n.xota.xm15.nsg13_lv_nmos[gmb]) * r15 * r17
+  let rlow = 1 / @n.xota.xm17.nsg13_lv_nmos[gds]
   let gsink_p = 1 / (r13 + rlow + (@n.xota.xm13.nsg13_lv_nmos[gm] + @n.xota.xm13.nsg13_lv_nmos[gmb]) * r13 * rlow)
   let r13 = 1 / @n.xota.xm14.nsg13_lv_nmos[gds]
-  let r15 = 1 / @n.xota.xm16.nsg13_lv_nmos[gds]
-  let r17 = 1 / @n.xota.xm18.nsg13_lv_nmos[gds]
-  let rlow = r15 + r17 + (@n.xota.xm16.nsg13_lv_nmos[gm] + @n.xota.xm16.nsg13_lv_nmos[gmb]) * r15 * r17
+  let rlow = 1 / @n.xota.xm18.nsg13_lv_nmos[gds]
   let gsink_n = 1 / (r13 + rlow + (@n.xota.xm14.nsg13_lv_nmos[gm] + @n.xota.xm14.nsg13_lv_nmos[gmb]) * r13 * rlow)
   let gsecond_p = @n.xota.xm11.nsg13_lv_pmos[gds]
   let gsecond_n = @n.xota.xm12.nsg13_lv_pmos[gds]
