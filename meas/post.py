@@ -21,6 +21,9 @@ from meas.core import (
 SETTLE_FRACTION = 1e-3
 BIAS_FRACTION = 1e-2
 WAKE_LIMIT = 500e-9
+DRIFT_FRACTION = 1e-2
+# at -40 C about 0.1 nA of power-down leakage still creeps by a few pA after 500 us, which the 1 % would refuse
+DRIFT_FLOOR = 10e-12
 
 
 def load(folder, name, *vectors):
@@ -152,6 +155,42 @@ def window_mean(time, signal, begin, end):
     return float(np.mean(signal[inside]))
 
 
+def window_average(time, signal, begin, end):
+    """Time average over a window, by trapezoids between the simulator's own time points.
+
+    The step control keeps a signal close to linear between those points, so a flat stretch may hold few.
+    """
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError(f"window {begin} to {end} lies outside the record")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards in the record")
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate(([begin], time[inside], [end]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1])) / 2 / (end - begin))
+
+
+def settled_average(time, signal, begin, end, name):
+    """Time average over a window and its drift in percent, the mean of its last fifth less that of its first.
+
+    A drift beyond 1 % of the average, or beyond 10 pA where that is larger, means the window still moves.
+    """
+    average = window_average(time, signal, begin, end)
+    if not average > 0:
+        raise MeasureError(f"window {name} draws no current from its supply ({average:.3g} A)")
+    part = (end - begin) / 5
+    drift = window_average(time, signal, end - part, end) - window_average(time, signal, begin, begin + part)
+    if not abs(drift) <= max(DRIFT_FRACTION * abs(average), DRIFT_FLOOR):
+        raise MeasureError(f"window {name} still moves: {drift:.3g} A across it, against an average of {average:.3g} A")
+    return average, drift / average * 100
+
+
+def rising_edges(time, signal, threshold, begin, end):
+    inside = (time >= begin) & (time <= end)
+    above = signal[inside] >= threshold
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
 def delivered(ivdd, pins):
     """Current taken from vdd and from every other source that drives current into the macro.
 
@@ -161,17 +200,39 @@ def delivered(ivdd, pins):
 
 
 def supply(folder):
-    time, ivdd, ivocm, ipd, iinp, iinn, pd = load(folder, "supply.txt", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd")
+    time, ivdd, ivocm, ipd, iinp, iinn, pd, idigital, controller_pd, clock = load(
+        folder, "supply.txt", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd", "idigital", "controller_pd", "clk")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    windows = {"active": (0.7e-6, 0.95e-6, 0.0), "pd_vdd": (2.3e-6, 2.5e-6, vdd), "pd_low": (3.8e-6, 4.0e-6, min(vdd, 1.08))}
+    digital = float(os.environ.get("SIGNOFF_VDD_DIGITAL", "nan"))
+
+    # macro
+    windows = {"active": (0.7e-6, 0.95e-6, 0.0), "pd_vdd": (401e-6, 501e-6, vdd),
+               "pd_low": (551e-6, 601e-6, min(vdd, 1.08))}
     for name, (begin, end, level) in windows.items():
-        seen = window_mean(time, pd, begin, end)
+        seen = window_average(time, pd, begin, end)
         if not abs(seen - level) < 0.02:
             raise MeasureError(f"pd is {seen:.3f} V in window {name}, not {level:.3f} V")
-    active = window_mean(time, ivdd, *windows["active"][:2])
     total = delivered(ivdd, (ivocm, ipd, iinp, iinn))
-    down = [window_mean(time, total, *windows[name][:2]) for name in ("pd_vdd", "pd_low")]
-    return {"idd_ma": active * 1e3, "ipd_ua": max(down) * 1e6}
+    active, active_drift = settled_average(time, ivdd, *windows["active"][:2], "active")
+    down = {name: settled_average(time, total, *windows[name][:2], name) for name in ("pd_vdd", "pd_low")}
+
+    # controller, with the clock running for a whole number of periods and then stopped
+    clock_windows = {"digital_pd": (45e-9, 245e-9, 10), "digital_leak": (551e-6, 601e-6, 0)}
+    for name, (begin, end, edges) in clock_windows.items():
+        seen = window_average(time, controller_pd, begin, end)
+        if not abs(seen - digital) < 0.02:
+            raise MeasureError(f"the controller's pd is {seen:.3f} V in window {name}, not {digital:.3f} V")
+        counted = rising_edges(time, clock, digital / 2, begin, end)
+        if counted != edges:
+            raise MeasureError(f"the clock rises {counted} times in window {name}, not {edges}")
+    running, running_drift = settled_average(time, idigital, *clock_windows["digital_pd"][:2], "digital_pd")
+    stopped, stopped_drift = settled_average(time, idigital, *clock_windows["digital_leak"][:2], "digital_leak")
+
+    return {"idd_ma": active * 1e3, "ipd_ua": max(down["pd_vdd"][0], down["pd_low"][0]) * 1e6,
+            "digital_pd_ua": running * 1e6, "digital_leak_ua": stopped * 1e6,
+            "active_drift_pct": active_drift, "pd_vdd_drift_pct": down["pd_vdd"][1],
+            "pd_low_drift_pct": down["pd_low"][1], "digital_pd_drift_pct": running_drift,
+            "digital_leak_drift_pct": stopped_drift}
 
 
 def bias_start(folder):

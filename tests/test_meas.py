@@ -314,28 +314,108 @@ def test_delivered_current_counts_each_path_once():
     assert post.delivered(ivdd, (np.array([10e-6]), np.array([10e-6]))) == pytest.approx(21.5e-6)
 
 
-def supply_folder(folder, vdd=1.32, leak=1e-6):
-    time = np.linspace(0, 4e-6, 4001)
-    pd = np.where(time < 1e-6, 0.0, np.where(time < 2.5e-6, vdd, 1.08))
-    ivdd = np.where(time < 1e-6, 1.2e-3, leak)
+SUPPLY_COLUMNS = ["time", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd", "idigital", "controller_pd", "clk"]
+
+
+def supply_record(vdd=1.32, holds=(1.0e-6, 1.1e-6), ramp=0.0, leak=1e-6, leak_ramp=0.0, pulses=12):
+    """A supply bench record: 1.2 mA active, then the two holds, each with 0.2 uA into either input, and the
+    controller at its leak plus a triangular 20 fC spike at every clock edge."""
+    edges = [10e-9 + 20e-9 * k + half for k in range(pulses) for half in (0.0, 10e-9)]
+    dense = [edge + np.linspace(-0.5e-9, 0.5e-9, 101) for edge in edges]
+    steps = [0.999e-6, 1e-6, 1.005e-6, 500.999e-6, 501e-6, 501.005e-6]
+    time = np.unique(np.concatenate([np.arange(0, 300e-9, 1e-9), np.linspace(300e-9, 601e-6, 6008), steps] + dense))
+
+    pd = np.interp(time, [0, 1e-6, 1.005e-6, 501e-6, 501.005e-6, 601e-6], [0, 0, vdd, vdd, 1.08, 1.08])
     source = np.where(time < 1e-6, 0.0, 2e-7)
-    zero = np.zeros_like(time)
-    write_table(folder / "supply.txt", ["time", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd"],
-                np.column_stack([time, ivdd, zero, zero, source, source, pd]))
+    ivdd = np.where(time < 1e-6, 1.2e-3, np.where(time < 501e-6, holds[0], holds[1]) - 2 * source)
+    # a ramp across the first hold's window and across the stopped clock's window
+    ivdd = ivdd + np.where((time >= 401e-6) & (time < 501e-6), ramp * (time - 401e-6) / 100e-6, 0.0)
+    ivocm = np.where(time < 1e-6, -6e-6, -8e-9)
+    ipd = np.where(time < 501e-6, 0.0, -1e-8)
+
+    spikes = sum(100e-6 * np.maximum(0.0, 1 - np.abs(time - edge) / 0.2e-9) for edge in edges)
+    idigital = leak + spikes + np.where(time >= 551e-6, leak_ramp * (time - 551e-6) / 50e-6, 0.0)
+    corners = [(edge + step, level) for edge in edges[0::2]
+               for step, level in ((0, 0), (0.2e-9, 1.08), (10e-9, 1.08), (10.2e-9, 0))]
+    clock = np.interp(time, [0] + [c[0] for c in corners], [0] + [c[1] for c in corners]) if pulses else 0 * time
+    columns = [time, ivdd, ivocm, ipd, source, source, pd, idigital, np.full_like(time, 1.08), clock]
+    return np.column_stack(columns)
 
 
-def test_supply_windows(tmp_path, monkeypatch):
+@pytest.fixture
+def supply_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.32")
-    supply_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD_DIGITAL", "1.08")
+
+
+def drift_ramp(drift, average):
+    """Ramp across a window that moves the mean of its last fifth from that of its first by drift of its mean."""
+    return drift * average / (0.8 - 0.5 * drift)
+
+
+@pytest.mark.parametrize("holds", [(1.0e-6, 1.1e-6), (1.1e-6, 1.0e-6)])
+def test_supply_figures_of_a_known_record(tmp_path, supply_corner, holds):
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(holds=holds))
     figures = post.supply(str(tmp_path))
-    assert figures["idd_ma"] == pytest.approx(1.2)
-    assert figures["ipd_ua"] == pytest.approx(1.4)
+    assert figures["idd_ma"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["ipd_ua"] == pytest.approx(1.1, rel=1e-6)
+    # 1 uA of leak and 20 spikes of 20 fC in 200 ns, which a mean of the samples would overstate
+    assert figures["digital_pd_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["digital_leak_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_supply_refuses_a_wrong_pd_level(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    supply_folder(tmp_path, vdd=1.32)
+def test_a_window_that_still_moves_fails(tmp_path, supply_corner):
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(ramp=drift_ramp(0.012, 1e-6)))
+    with pytest.raises(MeasureError, match="pd_vdd"):
+        post.supply(str(tmp_path))
+
+
+def test_a_window_just_inside_the_drift_limit_passes(tmp_path, supply_corner):
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(ramp=drift_ramp(0.0095, 1e-6)))
+    figures = post.supply(str(tmp_path))
+    assert figures["pd_vdd_drift_pct"] == pytest.approx(0.95, rel=1e-3)
+    assert figures["ipd_ua"] == pytest.approx(1.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("moved, fails", [(5e-12, False), (20e-12, True)])
+def test_a_leak_of_picoamperes_moves_by_10_pa_at_most(tmp_path, supply_corner, moved, fails):
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(leak=100e-12, leak_ramp=moved / 0.8))
+    if fails:
+        with pytest.raises(MeasureError, match="digital_leak"):
+            post.supply(str(tmp_path))
+    else:
+        # 5 pA against the window's mean of 103.1 pA
+        assert post.supply(str(tmp_path))["digital_leak_drift_pct"] == pytest.approx(500 / 103.125, rel=1e-3)
+
+
+def test_supply_needs_the_controller_column(tmp_path, supply_corner):
+    record = supply_record()
+    keep = [k for k, name in enumerate(SUPPLY_COLUMNS) if name != "idigital"]
+    write_table(tmp_path / "supply.txt", [SUPPLY_COLUMNS[k] for k in keep], record[:, keep])
     with pytest.raises(MeasureError):
+        post.supply(str(tmp_path))
+
+
+def test_supply_refuses_a_garbled_record(tmp_path, supply_corner):
+    path = tmp_path / "supply.txt"
+    write_table(path, SUPPLY_COLUMNS, supply_record())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500][:40]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.supply(str(tmp_path))
+
+
+def test_supply_refuses_a_wrong_pd_level(tmp_path, supply_corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(vdd=1.32))
+    with pytest.raises(MeasureError, match="pd is"):
+        post.supply(str(tmp_path))
+
+
+def test_supply_refuses_a_clock_that_never_runs(tmp_path, supply_corner):
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(pulses=0))
+    with pytest.raises(MeasureError, match="clock"):
         post.supply(str(tmp_path))
 
 
