@@ -451,11 +451,16 @@ marked as project rows.
      - 165
      - 194
 
-The power-down current is the vdd current plus the current that every other source drives into the macro, worst of
-``pd`` at vdd and at 1.08 V. The 10 us supply ramp leaves the bias within 1 % of its operating current before the
-ramp ends, so that figure is zero at every corner. The offset of 2.73 mV is on the drawn core. The OTA schematic
-gave 4.56 mV because its multi-finger devices take one mismatch draw each, where the extraction gives each finger
-its own.
+The power-down current counts the vdd current and the current that any other source drives into the macro through
+its pins (inp, inn, vocm and ``pd``), worst of ``pd`` at vdd and at 1.08 V, and each hold lasts until the current
+is flat. The controller is not part of that row. On its own digital supply of 1.08 V with ``en`` low it draws
+7.91 uA with the 50 MHz clock running and 0.99 uA with the clock stopped at fast_hot, where the macro draws 1.82 uA
+in the same run (``signoff sim signoff/babad.toml supply --corner fast_hot``, transistors, OTA core extracted,
+2026-12-25). At typical the same bench gives 7.23 uA and 6.7 nA for the controller and 6.9 nA for the macro.
+
+The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so that figure is
+zero at every corner. The offset of 2.73 mV is on the drawn core. The OTA schematic gave 4.56 mV because its
+multi-finger devices take one mismatch draw each, where the extraction gives each finger its own.
 
 Behavioural model
 -----------------
@@ -843,7 +848,11 @@ and an operating point that carries no bias current is refused.
    * - noise
      - .noise at 1 MHz with noiseless source resistors, divided by the gain from the pins at 1 MHz
    * - supply
-     - .tran, active, then power-down with pd at vdd and with pd at 1.08 V
+     - .tran, active, then power-down with ``pd`` at vdd for 500 us and at 1.08 V for 100 us, each read over the
+       end of its hold. A window fails when the mean of its last fifth differs from that of its first by more
+       than 1 % of its mean, or 10 pA where that is larger. The controller sits beside the macro with ``en`` low,
+       its clock buffer and ``ready`` load on a supply of their own, and its current is averaged over ten whole
+       clock periods and, with the clock stopped, over the end of the second hold
    * - bias_start
      - .tran of a bench mirror of vbn after a pd release and after a 10 us supply ramp from zero
    * - offset

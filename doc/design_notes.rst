@@ -358,6 +358,18 @@ Power-down current counted twice
    source, so that current was counted at vdd and again at the inputs (2.38 uA at fast_hot). The figure now adds only
    what a source drives into the macro (1.56 uA at that point of the design).
 
+Power-down hold too short
+   The supply bench held ``pd`` at vdd for 1.5 us and read the current over its last 200 ns. At fast_hot the
+   current was still climbing there (1.707 uA at 2.0 us, 1.810 uA at 2.4 us), so the figure came from the second,
+   flat hold. After ``pd`` rises, nodes left floating in the macro settle on leakage, within 10 us at fast_hot but
+   over some 300 us at typical, where the current still moves by 1.5 % between 200 and 300 us. The first hold now
+   lasts 500 us and the second 100 us, and the post script refuses a window whose last fifth differs from its
+   first by more than 1 % of its mean. At -40 C about 0.1 nA still creeps by a few pA after 500 us, so a drift of
+   10 pA is always allowed, and the sign-off command is told that a figure of 1e-4 uA there is printed as meant.
+   With the OTA core extracted (``signoff sim signoff/babad.toml supply``) the holds give 1.808 uA and 1.818 uA at
+   fast_hot. The controller's clock stops after 12 pulses, before the holds, so the bench with the controller runs
+   in 45 s at fast_hot.
+
 Power-up operating point
    The supply ramp starts at 0 V, where ngspice's operating point fell back to its transient method. The ramp now
    starts from discharged nodes, which is the power-up it stands for.
