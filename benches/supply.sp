@@ -45,6 +45,10 @@ set wr_singlescale
 set wr_vecnames
 save pd vsup#branch vcm#branch vpd#branch vsp#branch vsn#branch vdig#branch controller_pd clk
 
+* at slow_cold neither gmin nor source stepping finds the operating point
+* with the controller in the circuit, and the default transient op (100 ns
+* steps) stalls on the pd restorer; 1 ns steps carry it through
+optran 1 1 1 1n 2u 0
 tran 1n 601u 0 2u
 let ivdd = -vsup#branch
 let ivocm = -vcm#branch

@@ -412,6 +412,12 @@ Operating point lost at slow_cold
    zero at dc and at time zero, and the bias start-up bench sets pd low in its waveform for its reference point, so
    both benches see the intended levels whichever method finds the operating point.
 
+   The supply bench, which also holds the synthesised controller, then failed at slow_cold even in the transient
+   operating point, whose default 100 ns steps stalled on the pd restorer node of the bias cell. The bench now sets
+   the transient operating point to 1 ns steps over 2 us. The steps before it are unchanged, so the other corners,
+   where the ordinary operating point converges, are not touched. At slow_cold the bench gives 0.871 mA active
+   and flat windows (``signoff sim signoff/babad.toml supply --corner slow_cold --schematic``).
+
 Tian loop gain at an unstable inner loop
    The measurement refuses a loop gain that is negative at low frequency. This caught the common-mode break above,
    where the loop through the feedback network was left closed.
