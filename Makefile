@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset model
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist layout ctrl model flow rules gmid predict typical crossings analysis pictures test pytest signoff clean
+.PHONY: all netlist layout ctrl model flow rules gmid predict typical crossings analysis pictures test pytest signoff matching clean
 
 all: netlist layout ctrl model gmid
 
@@ -108,10 +108,14 @@ pictures: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# extracted capacitance of the OTA's node pairs, read from the netlist that the run of signoff/babad_ota.toml leaves
+matching:
+	$(PYTHON) tools/pair_capacitance.py build/signoff/babad_ota/netlists/babad_ota.spice
+
 signoff: netlist layout ctrl model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist layout ctrl model rules gmid pytest predict signoff
+test: netlist layout ctrl model rules gmid pytest predict signoff matching
 
 clean:
 	rm -rf build

@@ -334,6 +334,79 @@ rppd without EXTBlock
    ``layout/extblock.py`` adds it as the resistor's poly grown by 0.18 um, which is Magic's own output rule for that
    layer.
 
+Notch at the sink diode's cut block (M2.b)
+   A two by two cut block centred on the 0.4 um Metal2 strap of the sink diode left a 0.16 um notch beside the
+   strap. The block was moved so that its edge meets the strap's edge.
+
+Currents, cuts and matching of the drawn core
+   The core measures 172.0 x 83.7 um (14396 um2) with 1059 fF of extracted wiring. Supply and ground run on Metal5,
+   two vdd rails over the well ties joined by three spines, and one vss rail over the sink row's ties with a tail
+   rail below the pair. Each rail reaches its tie through a stack of two by two cuts at every level. The currents
+   below are the fast_hot operating point at full-scale input, the larger side, from ``signoff sim
+   sweeps/analysis.toml stages --corner fast_hot --schematic`` (M11 0.699 mA, M7 0.282 mA, M5 0.563 mA, M17
+   0.676 mA). Each strap is given the whole current of the branches that it can feed, which bounds its share. The
+   kit's DC current density is 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4.
+
+   =================================== ========= ======= ======== ======= =======
+   strap                               layer     width   current  density limit
+                                                 um      mA       mA/um   mA/um
+   =================================== ========= ======= ======== ======= =======
+   vdd rail (two)                      Metal5    1.6     1.84     1.15    2
+   vdd spine (three)                   Metal5    1.6     0.92     0.58    2
+   vdd jumper between the well ties    Metal1    0.8     0.63     0.79    1
+   well tie rail                       Metal1    1.0     0.63     0.63    1
+   vss rail                            Metal5    1.6     0.96     0.60    2
+   tail rail and its two spines        Metal5    1.0     0.56     0.56    2
+   vss jumper between the pair ties    Metal1    0.8     0.28     0.35    1
+   output riser, vop or von (two)      Metal3    0.8     0.70     0.87    2
+   sink riser, sink_p or sink_n (two)  Metal3    0.8     0.68     0.85    2
+   tail riser (one a side)             Metal3    0.8     0.56     0.70    2
+   first-stage lane, pair riser        Metal3    0.8     0.28     0.35    2
+   source stripe of M5, M17 or M11     Metal1    0.26    0.034    0.13    1
+   =================================== ========= ======= ======== ======= =======
+
+   The whole OTA current is 1.84 mA on vdd, so a rail is under the limit even where all of it passes one segment.
+   A jumper is taken to carry the lower row of the loads and one side's lower output row at once (0.28 and 0.35
+   mA), and a vss rail segment one side's sink and half the tail.
+
+   Every change of layer in a current path and in the Miller branch has two by two cuts or more, counted from the
+   script and from the cut clusters of the GDS. The largest current through one block is 0.70 mA on the output
+   risers, against 1.6 mA for four cuts. The device generators contact each source and drain stripe with one
+   column of Via1 cuts (two to five cuts), which carries at most 0.034 mA.
+
+   ============================================ ==================================================================
+   path                                         cuts
+   ============================================ ==================================================================
+   vdd, Metal1 to Metal5                        24 stacks on each rail, two by two at each of Via1 to Via4
+   vss, Metal1 to Metal5                        30 stacks on the vss rail, 6 on the cascode and pair ties, 8 on the
+                                                tail rail, two by two at each level
+   vop, von to the Miller plate                 6 blocks at Via2 (two risers on three rows), 2 at Via3, 2 at Via4
+                                                a side
+   sink_p, sink_n                               4 blocks at Via2 a side
+   first_p, first_n                             6 blocks at Via2 a side (two load rows, four cascode rows)
+   pair_p, pair_n                               5 blocks at Via2 a side
+   tail, tail_stack                             2 blocks at Via2, 1 at Via3 a side
+   zero_p, zero_n (Rz to the Miller plate)      13 Via1 cuts at each resistor head, one block at each of Via2 to
+                                                Via4, 2 x 2 TopVia1 cuts of 0.42 um into the plate
+   sink-cascode bias and divider                one block at each of their eight changes of layer
+   gates (no dc current)                        33 single Via2 cuts and 4 single Via3 cuts
+   ============================================ ==================================================================
+
+   The two halves are mirrored about the axis and the input pair is drawn as ABBA BAAB ABBA BAAB with two dummies
+   at each end. ``tools/pair_capacitance.py`` sums the extracted capacitance and the drain and source area on each
+   net of a pair, and ``make matching`` fails where a pair differs by more than 2 %. On the extracted netlist of
+   ``signoff run signoff/babad_ota.toml`` (capacitance only):
+
+   ================== ============ ============ ======== ================ ======
+   pair               wiring fF    wiring fF    differs  diffusion um2    differs
+   ================== ============ ============ ======== ================ ======
+   first_p, first_n   173.42       174.26       0.48 %   69.08 each       0
+   zero_p, zero_n     11.46        11.55        0.82 %   none             0
+   vop, von           121.62       122.21       0.49 %   114.00 each      0
+   pair_p, pair_n     65.02        65.23        0.31 %   66.80 each       0
+   vip, vin           12.82        12.81        0.09 %   none             0
+   ================== ============ ============ ======== ================ ======
+
 Schematics
 ----------
 

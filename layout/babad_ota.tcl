@@ -268,9 +268,9 @@ strap_vias 36.0 2 0.13 {1} [band top $lower_row]
 strap_vias 40.0 4 0.5 {0 2 4} [band top $lower_row]
 strap 38.99 41.01 [band bottom $lower_row]
 strap_vias 40.0 4 0.5 {1 3} [band bottom $lower_row]
-via 2 40.0 [expr {$lower_row - 1.435}]
+via_block 2 40.0 [expr {$lower_row - 1.435}]
 rect m3 39.8 [expr {$sink_casc_bus - 0.2}] 40.2 [expr {$lower_row - 1.435}]
-via 3 40.0 $sink_casc_bus
+via_block 3 40.0 $sink_casc_bus
 rect m2 [expr {$lane_pd - 0.2}] [expr {$lower_row + 2.48}] 35.49 [expr {$lower_row + 2.77}]
 via 2 $lane_pd [expr {$lower_row + 2.625}] 0.2 0.145
 rect m2 32.7 [expr {$lower_row + 0.48}] 33.3 [expr {$lower_row + 0.77}]
@@ -279,11 +279,11 @@ rect m3 32.8 [expr {$lower_row + 0.625}] 33.2 [expr {$lower_row + 2.625}]
 via 2 33.0 [expr {$lower_row + 2.625}] 0.2 0.145
 rect via1 33.155 [expr {$lower_row - 0.4}] 33.355 [expr {$lower_row + 0.2}]
 rect m2 33.105 [expr {$lower_row - 0.45}] 33.405 [expr {$lower_row + 0.25}]
-via 2 33.255 [expr {$lower_row - 0.2}] 0.15 0.2
+via_block 2 33.255 [expr {$lower_row - 0.2}]
 rect m3 33.055 -12.7 33.455 [expr {$lower_row - 0.2}]
-via 3 33.255 -12.5
+via_block 3 33.255 -12.5
 rect m4 $lane_divider -12.7 33.455 -12.3
-via 3 $lane_divider -12.5
+via_block 3 $lane_divider -12.5
 rect m3 [expr {$lane_divider - 0.2}] -68.2 [expr {$lane_divider + 0.2}] -12.5
 
 # cascodes M3/M4 in four rows on the axis, M3 left and M4 right
@@ -510,14 +510,14 @@ rect m2 9.56 -66.185 9.93 [expr {$bias_row - 0.3}]
 rect m2 9.56 -66.185 16.925 -65.815
 rect via1 10.155 [expr {$bias_row + 0.3}] 10.355 [expr {$bias_row + 1.2}]
 rect m2 10.0 [expr {$bias_row + 0.25}] 10.405 [expr {$bias_row + 1.77}]
-via 2 10.2 [expr {$bias_row + 1.0}] 0.15 0.2
+via_block 2 10.36 [expr {$bias_row + 1.0}]
 rect via1 13.645 [expr {$bias_row - 0.4}] 13.845 [expr {$bias_row + 0.2}]
 rect m2 13.595 [expr {$bias_row - 0.45}] 13.895 [expr {$bias_row + 0.25}]
 via 2 13.745 [expr {$bias_row - 0.1}] 0.15 0.2
 rect m3 13.545 [expr {$bias_row - 0.3}] 13.945 [expr {$bias_row + 1.2}]
 rect m3 10.0 [expr {$bias_row + 0.8}] [expr {$lane_sink + 0.2}] [expr {$bias_row + 1.2}]
 rect m3 [expr {$lane_sink - 0.2}] [expr {$bias_row + 0.8}] [expr {$lane_sink + 0.2}] [expr {$sink_casc_bus + 0.2}]
-via 3 $lane_sink $sink_casc_bus
+via_block 3 $lane_sink $sink_casc_bus
 rect m2 13.745 [expr {$bias_row + 0.48}] [expr {$lane_pd + 0.2}] [expr {$bias_row + 0.77}]
 via 2 $lane_pd [expr {$bias_row + 0.625}] 0.2 0.145
 rect m3 [expr {$lane_pd - 0.2}] [expr {$bias_row + 0.625}] [expr {$lane_pd + 0.2}] [expr {$lower_row + 2.625}]
@@ -527,7 +527,7 @@ foreach index [indices 0 6 1] {
     place divider 0 [expr {-68.0 - 2 * $index}] 90
 }
 rect m2 16.055 -68.185 [expr {$lane_divider + 0.2}] -67.815
-via 2 $lane_divider -68.0 0.2 0.185
+via_block 2 $lane_divider -68.0
 foreach index [indices 0 5 1] {
     set x [expr {$index % 2 ? 16.24 : -16.24}]
     set y [expr {-68.0 - 2 * $index}]

@@ -27,7 +27,7 @@ enable, drives `pd` from a register, and raises `ready` exactly `wake_cycles` cl
 after `pd` falls. A Verilog-A model of the driver, compiled by OpenVAF, is fitted to the transistor blocks at each
 corner.
 
-The OTA core is drawn (`layout/babad_ota.tcl`, 147 x 84 um, 12237 um2) and every row of the driver runs on its
+The OTA core is drawn (`layout/babad_ota.tcl`, 172 x 84 um, 14396 um2) and every row of the driver runs on its
 extracted netlist. The CMFB, the bias generator and the feedback network are xschem schematics.
 
 ## What sets it apart
@@ -108,7 +108,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner, printing its figures |
-| `make test` | builds everything from source (xschem netlists, the OTA layout, the controller's standard-cell netlist, the model's OSDI, gm/ID tables), measures LU.b and the wide-metal spacing on the layout, runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` |
+| `make test` | builds everything from source (xschem netlists, the OTA layout, the controller's standard-cell netlist, the model's OSDI, gm/ID tables), measures LU.b and the wide-metal spacing on the layout, runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` and compares the extracted capacitance of the OTA's differential node pairs (`make matching`, at most 2 %) |
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
 ranges of the specification cross outside its five corners, as a record outside CI. It runs every bench there and
@@ -138,4 +138,5 @@ pictures.
 | `signoff/` | the configurations of the driver and of the drawn core, the locked limits and the pending list |
 | `sweeps/` | the four crossing corners for `make crossings`, and the analysis benches for `make analysis` |
 | `tools/rule_latchup.py`, `tools/rule_wide_metal.py` | the project's own measurement of LU.b and the wide-metal spacing, with their reading of the GDS in `tools/layout_rules.py` |
+| `tools/pair_capacitance.py` | the extracted wiring capacitance and drain and source area of each differential node pair of the OTA core |
 | `tests/` | pytest of the measurements, of rppd noise and of the rule scripts, and the planted faults |
