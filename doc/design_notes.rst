@@ -126,8 +126,10 @@ Open-loop gain at the hot corners
 
 Phase margin left for the gain gates
    The programmable gain will add the selected gate and two off gates to each OTA input. ``loop_dm`` at fast_hot
-   with 50 fF more from each OTA input to ground gave 66.3 deg against 68.2 deg without it, on the schematics, so
-   the kept ladder leaves about 1.9 deg for the gates' 0.05 pF.
+   with 50 fF more from each OTA input to ground gave 66.3 deg against 68.2 deg without it, on the schematics. With
+   the OTA core extracted the same capacitors take the margin from 66.6 to 64.7 deg (``signoff sim
+   signoff/babad.toml loop_dm --corner fast_hot`` on a copy of the bench with the two capacitors added). The gates'
+   0.05 pF therefore cost 1.9 deg and leave 4.7 deg above the 60 deg limit on the drawn core.
 
 Open-loop gain, stage by stage
    The tables below are from ``make analysis`` (``signoff sim sweeps/analysis.toml stages --corner CORNER
