@@ -11,7 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset model
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist layout ctrl model flow rules gmid predict typical crossings analysis pictures test pytest signoff matching clean
+.PHONY: all netlist layout ctrl model flow rules gmid predict typical crossings analysis offset-trace pictures test pytest \
+  signoff matching clean
 
 all: netlist layout ctrl model gmid
 
@@ -96,6 +97,30 @@ analysis: netlist
 	  signoff sim sweeps/analysis.toml stages --corner $$corner --schematic --out build/analysis/stages_$$corner || exit 1; \
 	done
 	signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic --out build/analysis/power_down
+
+# the length-error trace of the offset on the OTA schematic, outside ci: the mismatch run on the schematic and
+# on the schematic split into one instance a finger, then runs without mismatch with one multi-finger device
+# 2 nm longer each; build/offset_trace/report.md holds the table
+TRACE_SAMPLES ?= 100
+TRACE_JOBS ?= 2
+TRACE_SIM := signoff sim sweeps/offset_trace.toml offset --corner typical
+TRACE_CELL := build/xschem/babad_ota.spice
+
+offset-trace: netlist
+	rm -rf build/offset_trace
+	$(PYTHON) sweeps/offset_trace.py netlists --cell $(TRACE_CELL) --out build/offset_trace/netlists
+	@status=0; \
+	for variant in schematic split_all; do \
+	  $(TRACE_SIM) -D variant=$$variant --samples $(TRACE_SAMPLES) -j $(TRACE_JOBS) --out build/offset_trace/$$variant \
+	    >build/offset_trace/$$variant.log 2>&1 || status=1; \
+	done; \
+	ls build/offset_trace/netlists | sed -n 's/^babad_ota\.\(longer_.*\)\.spice$$/\1/p' | { echo nominal; cat; } | \
+	  xargs -P $(TRACE_JOBS) -I NAME sh -c 'variant=NAME; [ NAME = nominal ] && variant=schematic; \
+	    $(TRACE_SIM) -D variant=$$variant --samples 0 -j 1 --out build/offset_trace/NAME \
+	    >build/offset_trace/NAME.log 2>&1' || status=1; \
+	$(PYTHON) sweeps/offset_trace.py report --cell $(TRACE_CELL) --runs build/offset_trace \
+	  >build/offset_trace/report.md || status=1; \
+	cat build/offset_trace/report.md; exit $$status
 
 # the controller through the stock flow alone, as the flow bench runs it
 flow:

@@ -233,8 +233,8 @@ marked as project rows.
    * - input offset sigma (stretch)
      - extracted
      - at most 3 mV
-     - 2.73 mV
-     - typical, 30 samples
+     - 2.73 mV (95 % upper bound 3.09 mV)
+     - typical, 100 samples
      - 0.27 mV
    * - model bandwidth against the transistors
      - model and extracted
@@ -459,8 +459,11 @@ in the same run (``signoff sim signoff/babad.toml supply --corner fast_hot``, tr
 2026-12-25). At typical the same bench gives 7.23 uA and 6.7 nA for the controller and 6.9 nA for the macro.
 
 The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so that figure is
-zero at every corner. The offset of 2.73 mV is on the drawn core. The OTA schematic gave 4.56 mV because its
-multi-finger devices take one mismatch draw each, where the extraction gives each finger its own.
+zero at every corner. The offset of 2.73 mV is the sigma of 100 fixed-seed samples on the drawn core; the
+one-sided 95 % upper bound of that sigma is 3.09 mV, above the limit, so the stretch row is met by its figure but
+not with 95 % confidence. The OTA schematic gives 4.97 mV over the same seeds because each side of its input pair
+is one 16-finger device with one length draw, where the extraction gives each finger its own (the design notes
+trace it device by device).
 
 Behavioural model
 -----------------
@@ -856,7 +859,8 @@ and an operating point that carries no bias current is refused.
    * - bias_start
      - .tran of a bench mirror of vbn after a pd release and after a 10 us supply ramp from zero
    * - offset
-     - .tran to a settled output at zero input, half the differential output, 30 mismatch samples
+     - .tran to a settled output at zero input, half the differential output, 30 mismatch samples for the locked
+       row and 100 for the project's row ``offset_100``, whose sigma gives the 95 % upper bound
    * - model
      - the transistor and model runs of the behavioural model section, in one command at each corner
    * - logic

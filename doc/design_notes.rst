@@ -42,13 +42,57 @@ Flicker noise of the short pair
 
 Offset of the schematic pair overstated
    The mismatch run gave 4.56 mV of offset sigma on the schematic and 2.73 mV on the drawn core, with the same 30
-   seeds. The kit's model draws a length and width error of fixed size (2 nm and 4 nm) for each device instance,
-   besides the threshold term that scales with area. The schematic pair is one 16-finger device per side, so every
-   finger shares one length error, while the extracted netlist holds each finger as a device of its own with its
-   own draw, which averages that term over 16 fingers. The same holds for every other multi-finger device of the
-   OTA. Wiring capacitance does not move a dc offset, so that term is taken as the cause, but the difference was not
-   traced device by device. The drawn core is the netlist that stands for silicon, and the stretch row is met there
-   with 0.27 mV to spare, less than the standard error of a sigma taken from 30 samples (0.36 mV).
+   seeds. Over 100 fixed seeds the two give 4.97 mV and 2.73 mV (``signoff sim signoff/babad.toml offset --corner
+   typical --samples 100``, with and without ``--schematic``, 2026-12-25). Cause: the kit's mismatch library draws
+   a length error of 2 nm sigma and a width error of 4 nm sigma once for each device instance, beside the
+   threshold term that scales with area. The schematic draws each side of the input pair as one 16-finger device,
+   so all 16 fingers share one length error; Magic extracts each finger as a device of its own, and each finger
+   takes its own draw, which divides that term's variance by 16.
+
+   ``make offset-trace`` (``sweeps/offset_trace.py``, outside CI) traced it device by device on the OTA schematic
+   at typical, 2026-12-25: each multi-finger device made 2 nm longer alone, without mismatch, and the mismatch run
+   over 100 seeds on the schematic and on the schematic split into one instance a finger.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - devices
+        - fingers a side
+        - offset for 2 nm longer, mV
+        - length term as drawn, mV
+        - split into fingers, mV
+      * - input pair, XM1 and XM2
+        - 16
+        - 3.05
+        - 4.31
+        - 1.08
+      * - first-stage load, XM7 and XM8
+        - 24
+        - 0.140
+        - 0.198
+        - 0.040
+      * - first-stage cascode, XM3 and XM4
+        - 48
+        - 0.003
+        - 0.004
+        - 0.001
+      * - second stage, its sink and sink cascode
+        - 100, 42, 20
+        - 0.002 at most
+        - 0.003 at most
+        - 0.001 at most
+      * - tail and bias
+        - 2 to 33
+        - 0.000
+        - 0.000
+        - 0.000
+
+   The pair's length error is 99.8 % of the variance the split removes (17.4 mV^2). Taking that out of the
+   schematic's 4.97 mV leaves 2.70 mV; the split schematic gives 2.79 mV and the drawn core 2.73 mV, so the pair's
+   shared length draw is the whole difference, within the sampling error of 100 seeds (about 0.2 mV). The width
+   term was not traced on its own. The drawn core is the netlist that stands for silicon. Its 2.73 mV meets the
+   stretch row, but the one-sided 95 % upper bound of that sigma, 3.09 mV (``offset_sigma_upper_mv``), lies above
+   the 3 mV limit, so 100 seeds do not show the row met with 95 % confidence.
 
 Open-loop gain at the hot corners
    The first cut gave 63.5 dB at typical but 57.2 dB at slow_hot_lowrc, 58.7 dB at slow_hot and 59.4 dB at

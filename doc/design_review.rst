@@ -272,8 +272,10 @@ gain was then worked through by hand and by two runs on the drawn core.
      - An offset sigma from 30 samples has a standard error of 0.36 mV, more than the 0.27 mV margin of the
        stretch row.
      - moderate
-     - 100 fixed-seed samples, with the 95 % upper bound of sigma printed beside it.
-     - ``offset.vos_mv`` over 100 samples and its upper bound
+     - 100 fixed-seed samples, with the 95 % upper bound of sigma printed beside it. Built: 2.73 mV on the drawn
+       core, upper bound 3.09 mV, so the row is met by its figure but not with 95 % confidence; the gap to the
+       schematic (4.97 mV) is traced to the input pair's shared length draw in the design notes.
+     - row ``offset_100`` and goal ``offset_sigma_upper_mv`` in ``signoff run``; ``make offset-trace``
    * - 29
      - The model's wake-up was a first-order lag tuned to the 0.1 % point alone, 18.0 ns against 34.8 ns at the
        50 % point at typical.
