@@ -696,22 +696,17 @@ Open rows
 
 ``signoff/pending`` lists what the design misses. Every part, cell and fault of the specification is built.
 
-* Open-loop gain: 57.2 dB at slow_hot_lowrc, 58.7 dB at slow_hot and 59.4 dB at fast_hot against 60 dB. At 1.08 V
-  and 125 C the high output takes the second-stage PMOS to within 20 to 40 mV of saturation, the pair and its
-  cascode sit 5 to 30 mV above saturation, and each output sees Rf to the virtual ground. Eight sizing attempts are
-  recorded in the design notes. The best reached 59.2 dB at slow_hot_lowrc but cut the power-down reserve to
-  0.07 uA and the bandwidth to 33 MHz, and was not kept.
-* The crossing of fast devices at 1.08 V and 125 C (``make crossings``): open-loop gain 54.6 dB and output
-  common-mode error 13.0 mV against the project's 10 mV.
+* The crossing of fast devices at 1.08 V and 125 C with bcs passives (``make crossings``): open-loop gain 57.6 dB
+  against 60 dB and output common-mode error 14.1 mV against the project's 10 mV. No corner of the specification
+  holds that crossing; the design notes give the cause of the gain loss.
 
 Crossings of the ranges
 -----------------------
 
 Outside the five corners the ranges of the specification also cross. ``make crossings`` runs every bench but the
-mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from that run on 2026-12-25,
-with the OTA core extracted and the other blocks schematic. The wake and model rows are from a second run of those
-two benches alone on the same day (``signoff sim sweeps/crossings.toml``), after the controller entered the wake
-bench. It is a record and gates nothing.
+mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from those benches run on
+2026-12-25 as single ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` commands, four at a time, with
+the OTA core extracted and the other blocks schematic. It is a record and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -722,85 +717,85 @@ bench. It is a record and gates nothing.
      - ff, 1.32 V, -40 C, wcs
      - ff, 1.08 V, 125 C, bcs
    * - bandwidth, MHz
-     - 82.4
-     - 66.0
-     - 61.0
-     - 95.6
+     - 88.9
+     - 72.0
+     - 65.3
+     - 106.1
    * - phase margin, differential, deg
-     - 70.8
-     - 75.5
-     - 76.1
-     - 71.2
+     - 68.3
+     - 73.1
+     - 74.3
+     - 67.6
    * - phase margin, common mode, deg
-     - 61.1
-     - 69.4
-     - 68.0
-     - 65.7
+     - 62.3
+     - 70.8
+     - 69.5
+     - 66.7
    * - open-loop gain, dB
-     - 64.3
-     - 60.1
-     - 65.7
-     - 54.6 (missed)
+     - 68.4
+     - 62.8
+     - 69.6
+     - 57.6 (missed)
    * - settling, ns
-     - 23.9
-     - 20.5
-     - 23.6
-     - 12.6
+     - 22.4
+     - 19.9
+     - 23.8
+     - 15.2
    * - gain error, %
-     - 0.17
-     - 0.28
-     - 0.15
-     - 0.42
+     - 0.11
+     - 0.20
+     - 0.10
+     - 0.30
    * - wake-up, pd from the controller, ns
-     - 64.5
-     - 54.7
-     - 52.0
-     - 72.7
+     - 63.5
+     - 53.8
+     - 50.9
+     - 69.2
    * - recovery from outputs at 0.1 V, ns
-     - 73.7
-     - 54.8
-     - 56.0
-     - 73.8
+     - 74.7
+     - 53.3
+     - 49.3
+     - 69.7
    * - settled output to ready, ns
-     - 426
-     - 445
-     - 444
-     - 426
+     - 425
+     - 446
+     - 449
+     - 430
    * - output common-mode error after wake-up, mV
-     - 6.8
-     - 4.8
-     - 3.3
-     - 13.0 (missed)
+     - 6.1
+     - 2.9
+     - 1.6
+     - 14.1 (missed)
    * - model bandwidth error, %
-     - 1.2
-     - 1.2
-     - 0.9
-     - 1.7
+     - 1.9
+     - 8.4
+     - 6.1
+     - 2.6
    * - output common-mode error, step, mV
-     - 6.8
-     - 5.4
-     - 3.3
-     - 13.0 (missed)
+     - 6.1
+     - 3.6
+     - 1.6
+     - 14.1 (missed)
    * - noise, nV/rtHz
-     - 11.5
-     - 15.5
-     - 11.8
-     - 14.9
+     - 13.0
+     - 17.8
+     - 13.5
+     - 16.8
    * - bias start after release, ns
-     - 66
-     - 48
-     - 42
+     - 60
+     - 47
+     - 41
      - 51
    * - power-down current, uA
-     - 0.002
-     - 1.82
-     - 0.011
-     - 1.74
+     - 0.0001
+     - 1.79
+     - 0.004
+     - 1.71
    * - active supply current, mA (held at typical alone)
-     - 1.01
-     - 1.83
-     - 1.07
-     - 2.11
+     - 1.05
+     - 1.87
+     - 1.10
+     - 2.17
 
 Fast devices at 1.08 V and 125 C are the worst case for the open-loop gain and the output common mode, which no
 corner of the specification holds.

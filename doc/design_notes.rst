@@ -261,15 +261,18 @@ Power-down current, branch by branch
    L = 0.4 um, and the 0.1 uA left to the 1.9 uA goal is worth about 40 um per side.
 
 Crossings on the drawn core (open)
-   ``make crossings`` was run once with the drawn OTA core extracted (the other blocks schematic), every bench but
-   the mismatch run at the four crossings of ``sweeps/crossings.toml``, in 19 minutes on one core. Every row holds
-   at ss, 1.08 V, -40 C with bcs passives, and at ff, 1.32 V with wcs passives at 125 C and at -40 C. The lowest
-   common-mode margin is 61.1 deg at the ss, bcs, cold crossing. At ff, 1.08 V, 125 C with bcs passives two rows
-   miss, as they did on the schematic: the open-loop gain is 54.6 dB and the output common-mode error 13.0 mV
-   against the project's 10 mV. The gain loss is the one that the stage table above explains. The common-mode
-   loop gain there is 44.5 dB, the lowest of the four crossings, and the cause of the error was not traced further.
-   Both stay listed in ``signoff/pending``. The supply current, which the specification holds at typical alone, reads 1.83 mA at ff,
-   1.32 V, 125 C with wcs passives and 2.11 mA at ff, 1.08 V, 125 C, and is recorded, not judged, there.
+   The benches of ``make crossings`` were run on the kept design with the drawn OTA core extracted (the other
+   blocks schematic), every bench but the mismatch run at the four crossings of ``sweeps/crossings.toml``, as 36
+   single ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` runs four at a time (2026-12-25). Every row
+   holds at ss, 1.08 V, -40 C with bcs passives, and at ff, 1.32 V with wcs passives at 125 C and at -40 C; the
+   lowest open-loop gain of those three is 62.8 dB and the lowest common-mode margin 62.3 deg, both at the corners
+   named in the datasheet. At ff, 1.08 V, 125 C with bcs passives two rows still miss: the open-loop gain is
+   57.6 dB (54.6 dB before the gain repair) and the output common-mode error 14.1 mV (13.0 mV before) against the
+   project's 10 mV. The gain loss is the one that the stage table above explains: the high output leaves the
+   second stage 28 mV above saturation and the pair is in triode. The common-mode loop gain there is 46.6 dB, the
+   lowest of the four crossings, and the cause of the error was not traced further. Both stay listed in
+   ``signoff/pending``. The supply current, which the specification holds at typical alone, reads 1.87 mA at ff,
+   1.32 V, 125 C with wcs passives and 2.17 mA at ff, 1.08 V, 125 C, and is recorded, not judged, there.
 
 Common-mode path through the feedback network
    The output common mode returns to the OTA inputs through Rf as well as through the CMFB. With the finite output
