@@ -562,6 +562,15 @@ Power-down hold too short
    fast_hot. The controller's clock stops after 12 pulses, before the holds, so the bench with the controller runs
    in 45 s at fast_hot.
 
+Goals on bench figures
+   The controller's digital-supply currents were recorded as goals on ``supply.digital_pd_ua`` and
+   ``supply.digital_leak_ua``. ``signoff sim`` prints those, but the first whole ``signoff run`` (``.ci/run``,
+   2026-12-25) failed its goals check: a goal reads only the run's figures, and those are the rows, so a bench
+   figure that no row names is not one. Each current now has a row of the project's own at fast_hot,
+   ``digital_pd_current`` and ``digital_leak_current``, whose only bound is zero, since the specification sets no
+   limit there, and the goals ``digital_pd_ua`` and ``digital_leak_ua`` record those rows. At fast_hot they read
+   7.91 uA and 0.99 uA (``signoff sim signoff/babad.toml supply --corner fast_hot``, OTA core extracted).
+
 Power-up operating point
    The supply ramp starts at 0 V, where ngspice's operating point fell back to its transient method. The ramp now
    starts from discharged nodes, which is the power-up it stands for.

@@ -261,7 +261,9 @@ gain was then worked through by hand and by two runs on the drawn core.
      - The power-down row counts vdd and the pins, as the macro's supply. The controller's current on its own
        supply in power-down is printed beside it, with the clock running and stopped, and the datasheet gives
        both.
-     - ``supply.digital_pd_ua`` and ``supply.digital_leak_ua``, recorded as goals at every corner
+     - ``supply.digital_pd_ua`` and ``supply.digital_leak_ua`` at fast_hot, under the project's rows
+       ``digital_pd_current`` and ``digital_leak_current`` (bound only at zero) and recorded as the goals
+       ``digital_pd_ua`` and ``digital_leak_ua``; ``signoff sim`` prints them at every corner
    * - 27
      - The first power-down hold was still climbing inside its window (1.707, 1.810 and 1.828 uA at 2.0, 2.4 and
        2.5 us at fast_hot), so the figure came from the second hold alone.
