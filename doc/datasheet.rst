@@ -3,9 +3,10 @@ BABAD datasheet
 
 BABAD is a fully differential ADC driver of gain two on IHP SG13G2 sg13_lv devices. It drives 1 pF on each output
 at an output common mode set by vocm, from a source at 0.75 V common mode, and powers down on ``pd``. A two-stage
-Miller OTA with an NMOS input pair and a nulling resistor sits inside an rppd feedback network (Rin = 2 kOhm,
-Rf = 4 kOhm per side). A differential difference pair holds the output common mode, and a beta-multiplier bias
-generator feeds every block and opens every path from vdd to vss in power-down. A small controller, ``babad_ctrl``,
+Miller OTA with an NMOS input pair and a nulling resistor sits inside an rppd feedback network (Rin = 3 kOhm,
+Rf = 6 kOhm per side, 10 and 20 of 30 identical 300 Ohm units). A differential difference pair holds the output
+common mode, and a beta-multiplier bias generator feeds every block and opens every path from vdd to vss in
+power-down. A small controller, ``babad_ctrl``,
 turns the sensor chip's enable into ``pd`` and raises ``ready`` once the driver has had its wake-up time.
 
 Ports
@@ -136,8 +137,8 @@ Results
 -------
 
 Every figure in this section is from one run of ``.ci/run`` on a fresh clone with an empty HOME (2026-12-25,
-``signoff run`` on ``signoff/babad.toml`` and ``signoff/babad_ota.toml``, five corners, 30 fixed-seed mismatch
-samples for the offset). The OTA core is the extracted layout, with capacitance only, and the CMFB, the bias
+``signoff run`` on ``signoff/babad.toml`` and ``signoff/babad_ota.toml``, five corners, 30 and 100 fixed-seed
+mismatch samples for the offset). The OTA core is the extracted layout, with capacitance only, and the CMFB, the bias
 generator and the feedback network are schematics, so a figure marked extracted is of the extracted core in a
 schematic driver. The sign-off command labels these rows "on the schematic" because three blocks are schematics.
 The model rows compare the Verilog-A model with that same driver. The limits are the specification's except those
@@ -155,69 +156,69 @@ marked as project rows.
    * - closed-loop -3 dB bandwidth
      - extracted
      - at least 20 MHz
-     - 52.8 MHz
+     - 55.2 MHz
      - slow_cold
-     - 32.8 MHz
+     - 35.2 MHz
    * - phase margin, differential loop
      - extracted
      - at least 60 deg
-     - 70.5 deg
+     - 66.6 deg
      - fast_hot
-     - 10.5 deg
+     - 6.6 deg
    * - phase margin, common-mode loop
      - extracted
      - at least 60 deg
-     - 63.2 deg
+     - 64.4 deg
      - fast_hot
-     - 3.2 deg
+     - 4.4 deg
    * - open-loop gain
      - extracted
      - at least 60 dB
-     - **57.2 dB, not met**
+     - 61.1 dB
      - slow_hot_lowrc
-     - -2.8 dB
+     - 1.1 dB
    * - settling to 0.1 %, -0.25 V to +0.25 V step
      - extracted
      - at most 80 ns
-     - 27.8 ns
+     - 28.6 ns
      - slow_cold
-     - 52.2 ns
+     - 51.4 ns
    * - static gain error at typical
      - extracted
      - at most 0.5 %
-     - 0.19 %
+     - 0.12 %
      - typical
-     - 0.31 %
+     - 0.38 %
    * - static gain error
      - extracted
      - at most 0.5 %
-     - 0.32 %
-     - slow_hot_lowrc
-     - 0.18 %
+     - 0.22 %
+     - fast_hot
+     - 0.28 %
    * - wake-up to 0.1 %, pd from the controller
      - extracted
      - at most 500 ns
-     - 84.6 ns
+     - 83.0 ns
      - slow_hot
-     - 415 ns
+     - 417 ns
    * - input noise at 1 MHz
      - extracted
      - at most 20 nV/rtHz
-     - 16.2 nV/rtHz
+     - 18.4 nV/rtHz
      - slow_hot
-     - 3.8 nV/rtHz
+     - 1.6 nV/rtHz
    * - power-down current
      - extracted
      - at most 2 uA
-     - 1.82 uA
+     - 1.79 uA
      - fast_hot (alone)
-     - 0.18 uA
+     - 0.21 uA
    * - active supply current
      - extracted
      - at most 1.5 mA
-     - 1.36 mA
+     - 1.40 mA
      - typical (alone)
-     - 0.14 mA
+     - 0.10 mA
    * - bias start after power-down release
      - extracted
      - at most 500 ns
@@ -234,14 +235,14 @@ marked as project rows.
      - extracted
      - at most 3 mV
      - 2.73 mV (95 % upper bound 3.09 mV)
-     - typical, 100 samples
+     - typical, 100 samples (2.61 mV over the first 30, the locked row)
      - 0.27 mV
    * - model bandwidth against the transistors
      - model and extracted
      - at most 15 %
-     - 1.8 %
-     - fast_hot
-     - 13.2 %
+     - 4.7 %
+     - slow_hot
+     - 10.3 %
    * - controller bench failures
      - RTL in Icarus
      - 0
@@ -287,39 +288,51 @@ marked as project rows.
    * - recovery with both outputs held at 0.1 V (project row)
      - extracted
      - at most 500 ns
-     - 88.2 ns
-     - slow_cold
-     - 412 ns
+     - 83.5 ns
+     - slow_hot
+     - 416 ns
    * - output common-mode error, step (project row)
      - extracted
      - at most 10 mV
-     - 8.2 mV
-     - slow_hot_lowrc
-     - 1.8 mV
+     - 7.8 mV
+     - slow_hot
+     - 2.2 mV
    * - output common-mode error, 500 ns after release (project row)
      - extracted
      - at most 10 mV
-     - 8.2 mV
+     - 7.6 mV
      - slow_hot_lowrc
-     - 1.8 mV
+     - 2.4 mV
    * - settled output to ready, synthesised controller (project row)
      - extracted and standard cells
      - more than 0 ns
-     - 412 ns
-     - slow_cold
-     - 412 ns
+     - 416 ns
+     - slow_hot
+     - 416 ns
    * - model closed-loop bandwidth (project row)
      - model
      - at least 20 MHz
-     - 53.0 MHz
+     - 56.2 MHz
      - slow_cold
-     - 33.0 MHz
+     - 36.2 MHz
    * - model gain-bandwidth (project row)
      - model
      - at least 60 MHz
      - 113 MHz
      - slow_cold
      - 53 MHz
+   * - controller on its digital supply, en low, clock running (project row, beside the power-down row)
+     - standard cells
+     - no limit (bound at 0)
+     - 7.91 uA
+     - fast_hot (alone)
+     - recorded
+   * - controller on its digital supply, en low, clock stopped (project row, beside the power-down row)
+     - standard cells
+     - no limit (bound at 0)
+     - 0.99 uA
+     - fast_hot (alone)
+     - recorded
 
 .. list-table:: Rows held at every corner
    :header-rows: 1
@@ -333,67 +346,67 @@ marked as project rows.
      - fast_hot
    * - bandwidth, MHz
      - >= 20
-     - 73.5
-     - 52.8
-     - 56.8
-     - 89.6
-     - 105.2
+     - 79.9
+     - 55.2
+     - 60.2
+     - 97.6
+     - 118.3
    * - phase margin, differential, deg
      - >= 60
-     - 73.5
-     - 75.1
-     - 75.2
-     - 70.7
-     - 70.5
+     - 71.0
+     - 73.8
+     - 73.3
+     - 67.4
+     - 66.6
    * - phase margin, common mode, deg
      - >= 60
-     - 65.2
-     - 67.5
-     - 69.5
-     - 64.1
-     - 63.2
+     - 66.6
+     - 68.9
+     - 70.7
+     - 65.1
+     - 64.4
    * - open-loop gain, dB
      - >= 60
-     - 63.5
-     - 65.0
-     - 58.7 (missed)
-     - 57.2 (missed)
-     - 59.4 (missed)
+     - 67.3
+     - 69.0
+     - 62.3
+     - 61.1
+     - 62.1
    * - settling to 0.1 %, ns
      - <= 80
-     - 18.4
-     - 27.8
-     - 24.0
-     - 16.2
-     - 11.0
+     - 17.1
+     - 28.6
+     - 23.5
+     - 17.0
+     - 13.9
    * - gain error, %
      - <= 0.5
+     - 0.12
+     - 0.10
      - 0.19
-     - 0.15
-     - 0.29
-     - 0.32
-     - 0.30
+     - 0.21
+     - 0.22
    * - wake-up to 0.1 %, ns
      - <= 500
-     - 55.3
-     - 76.8
-     - 84.6
-     - 74.9
-     - 44.3
+     - 53.8
+     - 75.8
+     - 83.0
+     - 72.4
+     - 42.8
    * - input noise at 1 MHz, nV/rtHz
      - <= 20
-     - 13.2
-     - 12.3
-     - 16.2
-     - 15.2
-     - 14.5
+     - 15.0
+     - 13.9
+     - 18.4
+     - 17.1
+     - 16.5
    * - bias start after release, ns
      - <= 500
      - 48
-     - 64
+     - 63
      - 67
      - 60
-     - 43
+     - 42
    * - bias start after a 10 us ramp, ns
      - <= 500
      - 0
@@ -403,58 +416,58 @@ marked as project rows.
      - 0
    * - recovery from outputs at 0.1 V, ns
      - <= 500
-     - 57.6
-     - 88.2
-     - 86.7
-     - 76.7
-     - 45.0
+     - 56.4
+     - 79.4
+     - 83.5
+     - 75.0
+     - 43.6
    * - output common-mode error, step, mV
      - <= 10
-     - 6.9
-     - 6.4
-     - 7.7
-     - 8.2
-     - 6.1
+     - 6.0
+     - 5.4
+     - 7.8
+     - 7.6
+     - 4.5
    * - output common-mode error after wake-up, mV
      - <= 10
-     - 6.9
-     - 6.4
-     - 2.0
-     - 8.2
-     - 4.9
+     - 6.0
+     - 5.4
+     - 1.9
+     - 7.6
+     - 3.1
    * - settled output to ready, ns
      - > 0
-     - 442
-     - 412
-     - 413
-     - 423
-     - 455
+     - 443
+     - 420
+     - 416
+     - 425
+     - 456
    * - model bandwidth error, %
      - <= 15
-     - 1.1
-     - 0.7
-     - 0.8
-     - 1.5
+     - 2.6
      - 1.8
+     - 4.7
+     - 2.4
+     - 2.9
    * - model bandwidth, MHz
      - >= 20
-     - 74.2
-     - 53.0
-     - 57.3
-     - 90.9
-     - 106.9
+     - 82.0
+     - 56.2
+     - 63.0
+     - 99.8
+     - 121.5
    * - model gain-bandwidth, MHz
      - >= 60
-     - 149
+     - 148
      - 113
-     - 120
-     - 165
-     - 194
+     - 119
+     - 163
+     - 191
 
 The power-down current counts the vdd current and the current that any other source drives into the macro through
 its pins (inp, inn, vocm and ``pd``), worst of ``pd`` at vdd and at 1.08 V, and each hold lasts until the current
 is flat. The controller is not part of that row. On its own digital supply of 1.08 V with ``en`` low it draws
-7.91 uA with the 50 MHz clock running and 0.99 uA with the clock stopped at fast_hot, where the macro draws 1.82 uA
+7.91 uA with the 50 MHz clock running and 0.99 uA with the clock stopped at fast_hot, where the macro draws 1.79 uA
 in the same run (``signoff sim signoff/babad.toml supply --corner fast_hot``, transistors, OTA core extracted,
 2026-12-25). At typical the same bench gives 7.23 uA and 6.7 nA for the controller and 6.9 nA for the macro.
 
@@ -533,95 +546,100 @@ are never tuned to the closed-loop bandwidth, which the model then gives in the 
      - slow_hot_lowrc
      - fast_hot
    * - a0, dB (zero input)
-     - 64.2
-     - 66.2
-     - 60.9
-     - 60.1
-     - 60.2
+     - 67.9
+     - 70.0
+     - 64.6
+     - 63.9
+     - 63.0
    * - fp1, kHz
-     - 91.4
-     - 55.6
-     - 108.0
-     - 163.2
-     - 189.4
+     - 59.5
+     - 35.5
+     - 70.6
+     - 104.5
+     - 135.1
    * - fp2, MHz
-     - 566
-     - 459
-     - 503
-     - 442
-     - 614
+     - 6.5e3
+     - 6.5e5
+     - 8.2e22
+     - 738
+     - 1765
    * - fz, MHz
-     - -524
-     - -436
-     - -451
-     - -489
-     - -584
+     - -356
+     - -308
+     - -291
+     - -421
+     - -417
    * - cin, fF
-     - 71.6
-     - 71.3
-     - 71.5
-     - 72.2
-     - 73.2
+     - 72.8
+     - 72.6
+     - 72.8
+     - 73.5
+     - 74.5
    * - slew rate, V/us
-     - 112
-     - 62
-     - 113
-     - 154
-     - 193
+     - 111
+     - 60
+     - 107
+     - 156
+     - 195
    * - wake_tau, ns
-     - 47.7
-     - 68.9
-     - 64.7
-     - 55.4
-     - 33.7
+     - 49.7
+     - 71.2
+     - 79.5
+     - 70.7
+     - 38.0
    * - closed-loop bandwidth, model / transistors, MHz
-     - 74.2 / 73.4
-     - 53.0 / 52.7
-     - 57.3 / 56.8
-     - 90.9 / 89.6
-     - 106.9 / 104.9
+     - 82.0 / 79.9
+     - 56.2 / 55.2
+     - 63.0 / 60.2
+     - 99.8 / 97.5
+     - 121.5 / 118.0
    * - bandwidth error, %
-     - 1.1
-     - 0.7
-     - 0.8
-     - 1.5
+     - 2.6
      - 1.8
+     - 4.7
+     - 2.4
+     - 2.9
    * - settling to 0.1 %, model / transistors, ns
-     - 20.7 / 18.3
-     - 32.1 / 27.7
-     - 25.2 / 24.0
-     - 15.0 / 16.4
-     - 12.4 / 10.9
+     - 18.3 / 17.0
+     - 31.4 / 28.6
+     - 23.4 / 23.5
+     - 16.3 / 17.0
+     - 13.9 / 13.9
    * - wake-up to 0.1 %, model / transistors, ns
-     - 56.0 / 56.3
-     - 77.5 / 78.4
-     - 85.2 / 85.8
-     - 75.7 / 76.1
-     - 46.1 / 45.7
+     - 54.0 / 54.9
+     - 76.0 / 77.4
+     - 84.6 / 84.2
+     - 75.1 / 73.7
+     - 44.3 / 44.1
    * - run time, model / transistors, s
-     - 0.60 / 28.0
-     - 0.60 / 28.6
-     - 0.60 / 28.3
-     - 0.60 / 27.4
-     - 0.65 / 22.0
+     - 1.05 / 49.1
+     - 1.10 / 38.6
+     - 1.10 / 49.9
+     - 1.05 / 39.5
+     - 1.10 / 58.6
 
 The run times are the ngspice wall times of the AC, step and wake runs of each, measured in the same bench run (the
-model's last runs, after the search for its slew rate and wake time). The model takes 2.1 % to 2.9 % of the
-transistors' time. The model's settling is up to 16 % longer than the transistors' at slow_cold because only the
-slope and the small-signal response are fitted, and no row holds the model's settling. The fitted a0 is at zero
+model's last runs, after the search for its slew rate and wake time). The model takes 1.9 % to 2.9 % of the
+transistors' time. The model's settling is up to 10 % longer than the transistors' at slow_cold because only the
+slope and the small-signal response are fitted, and no row holds the model's settling. At typical, slow_cold and
+slow_hot the fit puts the second pole far above the unity gain, where it does nothing, so the model there is one
+pole and the zero. The fitted a0 is at zero
 input, where the open-loop gain row takes the worse of zero and full-scale input, so the two differ at the hot
 corners.
 
 The model fault of the sign-off configuration puts the beta multiplier's resistor at four times its length in the
-bias schematic. It moves the fitted parameters (at slow_hot a0 from 60.9 dB to 50.8 dB, gain-bandwidth from 120 MHz
-to 38 MHz, slew rate from 113 V/us to 22 V/us) and fails the model's gain-bandwidth row. The model's closed-loop
-bandwidth stays at 27.5 MHz there, because the faulted loop peaks (design notes, Controller and model).
+bias schematic. It moves the fitted parameters (at slow_hot a0 from 64.6 dB to 55.1 dB, gain-bandwidth from 119 MHz
+to 40.1 MHz, slew rate from 107 V/us to 24 V/us) and fails the model's gain-bandwidth row. The model's closed-loop
+bandwidth stays at 25.8 MHz there, because the faulted loop peaks (design notes, Controller and model).
 
 Predictions
 -----------
 
-``model/predict.py`` applies the stage equations to the gm/ID tables of ``model/gmid.py`` and compares them with
-the OTA schematic at typical (``make predict``, run in the same CI run). Every figure is within the 15 % goal.
+``model/predict.py`` applies the stage equations to the gm/ID tables of ``model/gmid.py``, with Rin and Rf read
+from the feedback ladder's netlist, and compares them with the OTA schematic at typical (``make predict``, run in
+the same CI run). Four of the five figures are within the project's 15 % goal. The phase margin is predicted
+17.2 % high: the equations hold the second pole, the nulling zero and the feedback pole with an estimated 0.15 pF
+on each feedback node, and the 12 deg they leave out were not traced to a pole. ``signoff/pending`` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -631,25 +649,25 @@ the OTA schematic at typical (``make predict``, run in the same CI run). Every f
      - schematic
      - error
    * - gain-bandwidth, MHz
-     - 169.9
-     - 151.4
-     - +12.2 %
+     - 182.0
+     - 166.7
+     - +9.2 %
    * - phase margin, deg
-     - 83.8
-     - 74.6
-     - +12.3 %
+     - 84.9
+     - 72.4
+     - +17.2 % (outside the goal)
    * - open-loop gain, dB
-     - 60.5
-     - 63.5
-     - -4.8 %
+     - 64.0
+     - 67.3
+     - -4.9 %
    * - slew rate, V/us
      - 54.2
-     - 50.3
-     - +7.7 %
+     - 49.9
+     - +8.5 %
    * - supply current, mA
      - 1.43
-     - 1.36
-     - +5.1 %
+     - 1.40
+     - +2.2 %
 
 Area
 ----

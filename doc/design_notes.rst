@@ -501,6 +501,14 @@ Model bandwidth without the input capacitance
    loop and gives it to the model, which brings the error under 2 % at every corner. The fit of gain, poles and zero
    also stops at the OTA's unity gain, where the loop closes.
 
+Prediction with a fixed feedback network
+   ``model/predict.py`` held Rin and Rf as constants of 2 and 4 kOhm, so after the gain repair it predicted the
+   open-loop gain and the feedback pole of a network that no longer exists: 62.0 dB and 683 MHz, and a phase margin
+   of 87.3 deg against 72.4 deg on the schematic (``make predict`` in ``.ci/run``, 2026-12-25). It now reads both
+   from the feedback ladder's netlist (3002 and 6004 Ohm), which gives 64.0 dB against 67.3 dB and a feedback pole
+   of 455 MHz. The phase margin is still predicted at 84.9 deg, 17.2 % high against the project's 15 % goal; the
+   missing 12 deg were not traced to a pole, and the miss stands in ``signoff/pending``.
+
 Wake bench with the controller
    The first wake bench with the synthesised controller took 11.5 minutes at typical. ngspice holds the largest
    time step to the print step (0.1 ns) when no maximum is given, so each 1.4 us transient took 17800 points, each

@@ -12,10 +12,7 @@ import numpy as np
 
 MIRROR_DENSITY = 2.0e-6  # A per um of W at L = 0.5 um on vbn, typical
 LOAD_CAPACITANCE = 1e-12
-RIN = 2e3
-RF = 4e3
 DIVIDER = 120e3
-BETA = RIN / (RIN + RF)
 NETWORK_NODE_CAPACITANCE = 0.15e-12  # rppd network and wiring on each feedback node, estimate
 GOAL_PCT = 15.0
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -150,6 +147,11 @@ def cmim_farad(parameters, area=1.5e-3, perimeter=40e-12):
 
 def predict(netlist, tables):
     roles = classify(read_subckt(netlist, "babad_ota"))
+    # Rin and Rf of one side, read from the feedback ladder beside the OTA netlist
+    ladder = read_subckt(os.path.join(os.path.dirname(netlist), "babad_fb.spice"), "babad_fb")
+    rin = string_resistance(ladder, "inp", "vxp")
+    rf = string_resistance(ladder, "inp", "von") - rin
+    beta = rin / (rin + rf)
     tail_current = width_um(roles["tail"][3]) * MIRROR_DENSITY
     sink_current = width_um(roles["sink"][3]) * MIRROR_DENSITY
     half = tail_current / 2
@@ -178,7 +180,7 @@ def predict(netlist, tables):
 
     # in the closed loop each output sees Rf to the virtual ground at the feedback node
     first_resistance = 1 / (gds3 + 1 / cascoded("cascode", half, gds1))
-    output_conductance = gds2 + 1 / cascoded("sink_cascode", sink_current, gds_sink) + 1 / RF + 1 / DIVIDER
+    output_conductance = gds2 + 1 / cascoded("sink_cascode", sink_current, gds_sink) + 1 / rf + 1 / DIVIDER
     first_gain = gm1 * first_resistance
     second_gain = gm2 / output_conductance
     gain = first_gain * second_gain
@@ -188,13 +190,13 @@ def predict(netlist, tables):
     gbw = gm1 / (2 * math.pi * miller)
     second_pole = gm2 * miller / (first_node * output_node + miller * (first_node + output_node)) / (2 * math.pi)
     zero_time = miller * (1 / gm2 - nulling)
-    feedback_pole = 1 / (2 * math.pi * (RIN * RF / (RIN + RF)) * (cgg1 + NETWORK_NODE_CAPACITANCE))
+    feedback_pole = 1 / (2 * math.pi * (rin * rf / (rin + rf)) * (cgg1 + NETWORK_NODE_CAPACITANCE))
 
     frequency = np.logspace(3, 10, 4000)
     s = 2j * math.pi * frequency
     first_pole = gbw / gain
     opamp = gain * (1 - s * zero_time) / ((1 + s / (2 * math.pi * first_pole)) * (1 + s / (2 * math.pi * second_pole)))
-    loop = BETA * opamp / (1 + s / (2 * math.pi * feedback_pole))
+    loop = beta * opamp / (1 + s / (2 * math.pi * feedback_pole))
     k = np.nonzero(np.abs(loop) < 1)[0][0]
     margin = 180 + math.degrees(np.unwrap(np.angle(loop))[k])
     unity = np.nonzero(np.abs(opamp) < 1)[0][0]
@@ -212,7 +214,7 @@ def predict(netlist, tables):
         "supply_ma": driver_current(netlist) * 1e3,
     }, {"gm1_ms": gm1 * 1e3, "gm2_ms": gm2 * 1e3, "gm3_ms": gm3 * 1e3, "first_gain_db": 20 * math.log10(first_gain),
         "second_gain_db": 20 * math.log10(second_gain), "miller_pf": miller * 1e12, "nulling_ohm": nulling,
-        "second_pole_mhz": second_pole / 1e6, "feedback_pole_mhz": feedback_pole / 1e6,
+        "rin_ohm": rin, "rf_ohm": rf, "second_pole_mhz": second_pole / 1e6, "feedback_pole_mhz": feedback_pole / 1e6,
         "zero_mhz": (1 / (2 * math.pi * zero_time) / 1e6) if zero_time else float("inf"),
         "input_capacitance_pf": cgg1 * 1e12}
 

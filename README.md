@@ -7,7 +7,7 @@ rppd feedback network of gain two, a continuous-time common-mode feedback holds 
 beta-multiplier bias generator feeds every block and shuts the macro down on `pd`.
 
 ```
-              Rin = 2 kOhm        Rf = 4 kOhm
+              Rin = 3 kOhm        Rf = 6 kOhm
  inp ───────────/\/\────┬──────────/\/\──────────── outn ─┐
                       vxp                                  │
                         │     ┌──────────────┐             │
@@ -34,7 +34,7 @@ extracted netlist. The CMFB, the bias generator and the feedback network are xsc
 
 The bias generator is a constant-gm beta multiplier whose resistor is rppd. The OTA's nulling resistor in series
 with each Miller capacitor is the same rppd, so Rz tracks 1/gm2 over process and temperature (Rz gm2 stays near
-1.3), which holds the compensation zero near the second pole and the phase margin between 70 and 76 deg at every
+1.3), which holds the compensation zero near the second pole and the phase margin between 66 and 74 deg at every
 corner.
 
 The common-mode feedback is a differential difference pair (DDA) whose inputs are level-shifted. Each of outp, outn
@@ -47,53 +47,56 @@ load, and its tails are cascoded from vocm so that their drains follow the OTA t
 ## Results
 
 Every figure below is from one run of `.ci/run` on a fresh clone with an empty HOME (2026-12-25, `signoff run` on
-both configurations, five corners, 30 fixed-seed mismatch samples for the offset). The OTA core is the extracted
-layout (capacitance only) and the other three blocks are schematics, so every figure is of the extracted core in a
-schematic driver. The worst corner is named, and the margin is the distance to the limit.
+both configurations, five corners, 30 and 100 fixed-seed mismatch samples for the offset). The OTA core is the
+extracted layout (capacitance only) and the other three blocks are schematics, so every figure is of the extracted
+core in a schematic driver. The worst corner is named, and the margin is the distance to the limit.
 
 | row | limit | figure | margin | worst corner |
 |---|---|---|---|---|
-| closed-loop -3 dB bandwidth | at least 20 MHz | 52.8 MHz (73.5 at typical) | 32.8 MHz | slow_cold |
-| phase margin, differential loop | at least 60 deg | 70.5 deg (73.5 at typical) | 10.5 deg | fast_hot |
-| phase margin, common-mode loop | at least 60 deg | 63.2 deg (65.2 at typical) | 3.2 deg | fast_hot |
-| open-loop gain | at least 60 dB | **57.2 dB, not met** (63.5 at typical) | -2.8 dB | slow_hot_lowrc |
-| settling to 0.1 %, -0.25 V to +0.25 V input step | at most 80 ns | 27.8 ns (18.4 at typical) | 52.2 ns | slow_cold |
-| static gain error at typical | at most 0.5 % | 0.19 % | 0.31 % | typical |
-| static gain error | at most 0.5 % | 0.32 % | 0.18 % | slow_hot_lowrc |
-| wake-up to 0.1 %, pd from the synthesised controller | at most 500 ns | 84.6 ns (55.3 at typical) | 415 ns | slow_hot |
-| input noise at 1 MHz | at most 20 nV/rtHz | 16.2 nV/rtHz (13.2 at typical) | 3.8 nV/rtHz | slow_hot |
-| power-down current | at most 2 uA | 1.82 uA | 0.18 uA | fast_hot |
-| active supply current | at most 1.5 mA | 1.36 mA | 0.14 mA | typical |
+| closed-loop -3 dB bandwidth | at least 20 MHz | 55.2 MHz (79.9 at typical) | 35.2 MHz | slow_cold |
+| phase margin, differential loop | at least 60 deg | 66.6 deg (71.0 at typical) | 6.6 deg | fast_hot |
+| phase margin, common-mode loop | at least 60 deg | 64.4 deg (66.6 at typical) | 4.4 deg | fast_hot |
+| open-loop gain | at least 60 dB | 61.1 dB (67.3 at typical) | 1.1 dB | slow_hot_lowrc |
+| settling to 0.1 %, -0.25 V to +0.25 V input step | at most 80 ns | 28.6 ns (17.1 at typical) | 51.4 ns | slow_cold |
+| static gain error at typical | at most 0.5 % | 0.12 % | 0.38 % | typical |
+| static gain error | at most 0.5 % | 0.22 % | 0.28 % | fast_hot |
+| wake-up to 0.1 %, pd from the synthesised controller | at most 500 ns | 83.0 ns (53.8 at typical) | 417 ns | slow_hot |
+| input noise at 1 MHz | at most 20 nV/rtHz | 18.4 nV/rtHz (15.0 at typical) | 1.6 nV/rtHz | slow_hot |
+| power-down current | at most 2 uA | 1.79 uA | 0.21 uA | fast_hot |
+| active supply current | at most 1.5 mA | 1.40 mA | 0.10 mA | typical |
 | bias start after power-down release | at most 500 ns | 67 ns | 433 ns | slow_hot |
 | bias start after a 10 us supply ramp | at most 500 ns | 0 ns (settled before the ramp ends) | 500 ns | every corner |
-| input offset sigma (stretch) | at most 3 mV | 2.73 mV | 0.27 mV | typical |
-| model bandwidth against the transistors | at most 15 % | 1.8 % | 13.2 % | fast_hot |
+| input offset sigma (stretch), 100 samples | at most 3 mV | 2.73 mV (95 % upper bound 3.09 mV; 2.61 mV over the locked row's 30) | 0.27 mV | typical |
+| model bandwidth against the transistors | at most 15 % | 4.7 % | 10.3 % | slow_hot |
 | controller testbench failures, unknown outputs after reset | 0 | 0 and 0 | met | no corner (Icarus) |
 | controller after the stock flow: violations, setup and hold slack with a 5 % derate | 0, at least 0 ns | 0; setup 13.83 and 15.10 ns, hold 0.40 and 0.17 ns | met | slow and fast Liberty |
-| recovery with both outputs held at 0.1 V (project row) | at most 500 ns | 88.2 ns | 412 ns | slow_cold |
-| output common-mode error, step (project row) | at most 10 mV | 8.2 mV | 1.8 mV | slow_hot_lowrc |
-| output common-mode error, 500 ns after release (project row) | at most 10 mV | 8.2 mV | 1.8 mV | slow_hot_lowrc |
-| settled output to ready from the synthesised controller (project row) | more than 0 ns | 412 ns | 412 ns | slow_cold |
-| model closed-loop bandwidth (project row) | at least 20 MHz | 53.0 MHz | 33.0 MHz | slow_cold |
+| recovery with both outputs held at 0.1 V (project row) | at most 500 ns | 83.5 ns | 416 ns | slow_hot |
+| output common-mode error, step (project row) | at most 10 mV | 7.8 mV | 2.2 mV | slow_hot |
+| output common-mode error, 500 ns after release (project row) | at most 10 mV | 7.6 mV | 2.4 mV | slow_hot_lowrc |
+| settled output to ready from the synthesised controller (project row) | more than 0 ns | 416 ns | 416 ns | slow_hot |
+| model closed-loop bandwidth (project row) | at least 20 MHz | 56.2 MHz | 36.2 MHz | slow_cold |
 | model gain-bandwidth (project row) | at least 60 MHz | 113 MHz | 53 MHz | slow_cold |
+| controller on its digital supply in power-down, clock running and stopped (project rows, bound at zero only) | no limit | 7.91 uA and 0.99 uA | recorded | fast_hot |
 
 The configuration of the drawn core alone (`signoff/babad_ota.toml`) passes the kit's DRC deck with no error and
-the LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 52.8 MHz at slow_cold
-(SIGNOFF PASS). The extraction adds 932 fF of wiring. The project's own rule scripts on the same GDS give 5.6 um as
+the LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at slow_cold (SIGNOFF
+PASS). The extraction adds 1059 fF of wiring, and `make matching` finds every differential node pair of the OTA
+within 1 % in extracted capacitance (design notes). The project's own rule scripts on the same GDS give 5.6 um as
 the largest distance from N+ to a substrate tie (LU.b, 20 um) and a worst wide-metal margin of +0.02 um on Metal2.
 All four planted faults are caught: a broken input-pair strap fails LVS; the missing nulling resistor, patched into
-the schematic and the layout script, takes the differential margin to 56.9 deg at fast_hot; the bias resistor at
-four times its length takes the model's gain-bandwidth to 38.2 MHz at slow_hot; and an off-by-one ready count gives
+the schematic and the layout script, takes the differential margin to 50.4 deg at fast_hot; the bias resistor at
+four times its length takes the model's gain-bandwidth to 40.1 MHz at slow_hot; and an off-by-one ready count gives
 110 failures in the controller testbench.
 
-The whole CI run took 8 min 10 s on 8 cores. The open-loop gain misses at the three hot corners and stands in
-`signoff/pending` with its figures and attempts, as do the misses at the ff, 1.08 V, 125 C crossing. Every part,
-cell and fault of the specification is built. The offset stretch row is met on the drawn core with 30 samples,
-where the schematic gave 4.56 mV (the design notes say why).
+The whole CI run took CI_TIME on 8 cores. Every row of the specification is met at its five corners. The misses at
+the ff, 1.08 V, 125 C crossing, outside those corners, stand in `signoff/pending` with their figures. Every part,
+cell and fault of the specification is built. The offset stretch row is met on the drawn core by its figure, but
+the upper bound of its sigma lies above the limit; the schematic gives 4.97 mV over the same seeds, and the design
+notes trace the difference to the input pair's shared length draw.
 
 The datasheet in `doc/datasheet.rst` has every figure at every corner, and `doc/design_review.rst` and
 `doc/design_notes.rst` hold the review findings, the design failures met so far, and the stage gain and power-down
-tables behind the open gain row.
+tables of the kept design.
 
 ## Tools
 
@@ -113,7 +116,9 @@ Two commands do all the set-up on a fresh machine:
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
 ranges of the specification cross outside its five corners, as a record outside CI. It runs every bench there and
 exits non-zero while a row is missed (two are, at one crossing, listed in `signoff/pending`). `make analysis`
-writes the stage gain and power-down tables of the design notes. `make predict` writes `build/predict/report.md`,
+writes the stage gain and power-down tables of the design notes, and `make offset-trace` the offset trace of the
+OTA schematic there (the mismatch run on the schematic and on it split into one device a finger, and the offset
+for each multi-finger device made 2 nm longer). `make predict` writes `build/predict/report.md`,
 the stage-equation predictions of `model/predict.py` against the OTA schematic at typical with a 15 % goal.
 `make flow` runs the controller through the stock flow alone, as the flow bench does. `python3 tools/plots.py`
 (with matplotlib) redraws the closed-loop, step, wake-up and loop plots in `doc/plots` from the run folders that
