@@ -79,7 +79,7 @@ core in a schematic driver. The worst corner is named, and the margin is the dis
 | controller on its digital supply in power-down, clock running and stopped (project rows, bound at zero only) | no limit | 7.91 uA and 0.99 uA | recorded | fast_hot |
 
 The configuration of the drawn core alone (`signoff/babad_ota.toml`) passes the kit's DRC deck with no error and
-the LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at slow_cold (SIGNOFF
+the LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 55.2 MHz at slow_cold (SIGNOFF
 PASS). The extraction adds 1059 fF of wiring, and `make matching` finds every differential node pair of the OTA
 within 1 % in extracted capacitance (design notes). The project's own rule scripts on the same GDS give 5.6 um as
 the largest distance from N+ to a substrate tie (LU.b, 20 um) and a worst wide-metal margin of +0.02 um on Metal2.
