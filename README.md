@@ -78,21 +78,21 @@ core in a schematic driver. The worst corner is named, and the margin is the dis
 | model gain-bandwidth (project row) | at least 60 MHz | 113 MHz | 53 MHz | slow_cold |
 | controller on its digital supply in power-down, clock running and stopped (project rows, bound at zero only) | no limit | 7.91 uA and 0.99 uA | recorded | fast_hot |
 
-The configuration of the drawn core alone (`signoff/babad_ota.toml`) passes the kit's DRC deck with no error and
-the LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 55.2 MHz at slow_cold (SIGNOFF
-PASS). The extraction adds 1059 fF of wiring, and `make matching` finds every differential node pair of the OTA
-within 1 % in extracted capacitance (design notes). The project's own rule scripts on the same GDS give 5.6 um as
-the largest distance from N+ to a substrate tie (LU.b, 20 um) and a worst wide-metal margin of +0.02 um on Metal2.
-All four planted faults are caught: a broken input-pair strap fails LVS; the missing nulling resistor, patched into
-the schematic and the layout script, takes the differential margin to 50.4 deg at fast_hot; the bias resistor at
-four times its length takes the model's gain-bandwidth to 40.1 MHz at slow_hot; and an off-by-one ready count gives
-110 failures in the controller testbench.
+The configuration of the drawn core alone (`signoff/babad_ota.toml`) passes the kit's DRC deck with no error and the
+LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 55.2 MHz at slow_cold
+(SIGNOFF PASS). The extraction adds 1059 fF of wiring, and `make matching` finds every differential node pair of the
+OTA within 1 % in extracted capacitance (design notes). The project's own rule scripts on the same GDS give 5.6 um
+as the largest distance from N+ to a substrate tie (LU.b, 20 um) and a worst wide-metal margin of +0.02 um on
+Metal2. All four planted faults are caught: a broken input-pair strap fails LVS; the missing nulling resistor,
+patched into the schematic and the layout script, takes the differential margin to 50.4 deg at fast_hot; the bias
+resistor at four times its length takes the model's gain-bandwidth to 40.1 MHz at slow_hot; and an off-by-one ready
+count gives 110 failures in the controller testbench.
 
 The whole CI run took CI_TIME on 8 cores. Every row of the specification is met at its five corners. The misses at
 the ff, 1.08 V, 125 C crossing, outside those corners, stand in `signoff/pending` with their figures. Every part,
-cell and fault of the specification is built. The offset stretch row is met on the drawn core by its figure, but
-the upper bound of its sigma lies above the limit; the schematic gives 4.97 mV over the same seeds, and the design
-notes trace the difference to the input pair's shared length draw.
+cell and fault of the specification is built. The offset stretch row is met on the drawn core by its figure, but the
+upper bound of its sigma lies above the limit; the schematic gives 4.97 mV over the same seeds, and the design notes
+trace the difference to the input pair's shared length draw.
 
 The datasheet in `doc/datasheet.rst` has every figure at every corner, and `doc/design_review.rst` and
 `doc/design_notes.rst` hold the review findings, the design failures met so far, and the stage gain and power-down
