@@ -88,11 +88,12 @@ patched into the schematic and the layout script, takes the differential margin 
 resistor at four times its length takes the model's gain-bandwidth to 40.1 MHz at slow_hot; and an off-by-one ready
 count gives 110 failures in the controller testbench.
 
-The whole CI run took CI_TIME on 8 cores. Every row of the specification is met at its five corners. The misses at
-the ff, 1.08 V, 125 C crossing, outside those corners, stand in `signoff/pending` with their figures. Every part,
-cell and fault of the specification is built. The offset stretch row is met on the drawn core by its figure, but the
-upper bound of its sigma lies above the limit; the schematic gives 4.97 mV over the same seeds, and the design notes
-trace the difference to the input pair's shared length draw.
+The whole CI run took 11 min 52 s on 8 cores, and both configurations end in SIGNOFF PASS. Every row of the
+specification is met at its five corners. The misses at the ff, 1.08 V, 125 C crossing, outside those corners, and
+the stage equations' phase margin, 17.2 % above the schematic's against the project's 15 % goal, stand in
+`signoff/pending` with their figures. Every part, cell and fault of the specification is built. The offset stretch
+row is met on the drawn core by its figure, but the upper bound of its sigma lies above the limit; the schematic
+gives 4.97 mV over the same seeds, and the design notes trace the difference to the input pair's shared length draw.
 
 The datasheet in `doc/datasheet.rst` has every figure at every corner, and `doc/design_review.rst` and
 `doc/design_notes.rst` hold the review findings, the design failures met so far, and the stage gain and power-down
