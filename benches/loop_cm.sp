@@ -5,11 +5,15 @@ babad common-mode loop gain by double injection at the ota outputs
 * with the same injection on both sides and every load kept
 .include "$ROOT/spice/babad.spice"
 
+* source common mode 0.75 V; 0.7125 and 0.78 V put the ota input where gains
+* one and four will
+.param source_cm = 0.75
+
 vsup vdd 0 {vdd}
 vcm vocm 0 0.6
 vpd pd 0 0
-vsp sp 0 dc 0.75
-vsn sn 0 dc 0.75
+vsp sp 0 dc {source_cm}
+vsn sn 0 dc {source_cm}
 rsp sp inp 50
 rsn sn inn 50
 xbias vdd 0 pd pdr pdb vbn vbp babad_bias

@@ -4,11 +4,16 @@ babad differential loop gain by double injection at the feedback nodes
 * feedback network and the ota inputs with every load kept on both sides
 .include "$ROOT/spice/babad.spice"
 
+* source common mode 0.75 V; 0.7125 and 0.78 V put the ota input where gains
+* one and four will
+.param source_cm = 0.75
+.csparam source_cm = {source_cm}
+
 vsup vdd 0 {vdd}
 vcm vocm 0 0.6
 vpd pd 0 0
-vsp sp 0 dc 0.75
-vsn sn 0 dc 0.75
+vsp sp 0 dc {source_cm}
+vsn sn 0 dc {source_cm}
 rsp sp inp 50
 rsn sn inn 50
 xbias vdd 0 pd pdr pdb vbn vbp babad_bias
@@ -34,8 +39,8 @@ save vip vin vxp vxn outp outn vinjp#branch vinjn#branch
 let level = 0
 foreach name zero full
   let side = 0.128125 * level
-  let high = 0.75 + side
-  let low = 0.75 - side
+  let high = source_cm + side
+  let low = source_cm - side
   alter vsp dc = $&high
   alter vsn dc = $&low
   alter vinjp ac = 0.5

@@ -19,9 +19,9 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-set pmos_at_vdd = ( xota.xm7 xota.xm8 xota.xm9 xota.xm10 xota.xm11 xota.xm12 xota.xm19 xota.xm20 xcmfb.xmsop xcmfb.xmson xcmfb.xmscm xcmfb.xmdcm xcmfb.xmdref xcmfb.xmpu xbias.xm2 xbias.xm4 xbias.xm6 xbias.xm8 xbias.xm15 xbias.xm17 xbias.xm18 xbias.xm23 xbias.xm25 )
+set pmos_at_vdd = ( xota.xm7 xota.xm8 xota.xm9 xota.xm10 xota.xms11 xota.xms12 xota.xm19 xota.xm20 xcmfb.xmsop xcmfb.xmson xcmfb.xmscm xcmfb.xmdcm xcmfb.xmdref xcmfb.xmpu xbias.xm2 xbias.xm4 xbias.xm6 xbias.xm8 xbias.xm15 xbias.xm17 xbias.xm18 xbias.xm23 xbias.xm25 )
 save vsup#branch vcm#branch vpd#branch vsp#branch vsn#branch outp outn
-save xdut.xota.first_p xdut.xota.pair_p xdut.xota.tail xdut.xota.tail_stack xdut.xota.tail_mirror xdut.xota.casc xdut.xota.sink_p xdut.xcmfb.common_a xdut.xcmfb.stack_a xdut.xcmfb.cascode_a xdut.xcmfb.tail_a xdut.vcmfb xdut.xcmfb.sense_op
+save xdut.xota.first_p xdut.xota.source_p xdut.xota.pair_p xdut.xota.tail xdut.xota.tail_stack xdut.xota.tail_mirror xdut.xota.casc xdut.xota.sink_p xdut.xcmfb.common_a xdut.xcmfb.stack_a xdut.xcmfb.cascode_a xdut.xcmfb.tail_a xdut.vcmfb xdut.xcmfb.sense_op
 foreach dev $pmos_at_vdd
   save @n.xdut.{$dev}.nsg13_lv_pmos[ids]
 end
@@ -36,7 +36,7 @@ foreach hold 10.9u 20.9u
   meas tran iinn find vsn#branch at=$hold
   meas tran voutp find outp at=$hold
   meas tran voutn find outn at=$hold
-  foreach node xota.first_p xota.pair_p xota.tail xota.tail_stack xota.tail_mirror xota.casc xota.sink_p xcmfb.common_a xcmfb.stack_a xcmfb.cascode_a xcmfb.tail_a vcmfb xcmfb.sense_op
+  foreach node xota.first_p xota.source_p xota.pair_p xota.tail xota.tail_stack xota.tail_mirror xota.casc xota.sink_p xcmfb.common_a xcmfb.stack_a xcmfb.cascode_a xcmfb.tail_a vcmfb xcmfb.sense_op
     meas tran vnode find v(xdut.{$node}) at=$hold
     echo "$hold node $node $&vnode"
   end

@@ -228,7 +228,7 @@ C {devices/nmos_lv.sym} 500 190 0 0 {name=MCA model=sg13_lv_nmos spiceprefix=X w
 C {lab_pin.sym} 480 190 0 0 {name=l14 lab=vocm}
 C {lab_pin.sym} 600 190 0 1 {name=l15 lab=vss}
 C {lab_wire.sym} 520 235 0 0 {name=l16 lab=tail_a}
-C {devices/nmos_lv.sym} 500 280 0 0 {name=MTA model=sg13_lv_nmos spiceprefix=X w=43.7u l=0.5u ng=9 m=1 as=9.0313p ad=9.0313p ps=52.2756u pd=52.2756u}
+C {devices/nmos_lv.sym} 500 280 0 0 {name=MTA model=sg13_lv_nmos spiceprefix=X w=43.8u l=0.5u ng=9 m=1 as=9.052p ad=9.052p ps=52.3867u pd=52.3867u}
 C {capa.sym} 440 330 0 1 {name=CWVBN m=1 value=20f}
 C {devices/pmos_lv.sym} 1080 -420 0 0 {name=MSCM model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1060 -420 0 0 {name=l17 lab=pd}
@@ -264,7 +264,7 @@ C {devices/nmos_lv.sym} 1560 190 0 1 {name=MCB model=sg13_lv_nmos spiceprefix=X 
 C {lab_pin.sym} 1580 190 0 1 {name=l31 lab=vocm}
 C {lab_pin.sym} 1460 190 0 0 {name=l32 lab=vss}
 C {lab_wire.sym} 1540 235 0 1 {name=l33 lab=tail_b}
-C {devices/nmos_lv.sym} 1560 280 0 1 {name=MTB model=sg13_lv_nmos spiceprefix=X w=43.7u l=0.5u ng=9 m=1 as=9.0313p ad=9.0313p ps=52.2756u pd=52.2756u}
+C {devices/nmos_lv.sym} 1560 280 0 1 {name=MTB model=sg13_lv_nmos spiceprefix=X w=43.8u l=0.5u ng=9 m=1 as=9.052p ad=9.052p ps=52.3867u pd=52.3867u}
 C {lab_pin.sym} 1580 280 0 1 {name=l34 lab=vbn}
 C {devices/pmos_lv.sym} 2080 -420 0 1 {name=MSON model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2100 -420 0 1 {name=l35 lab=pd}

@@ -7,6 +7,10 @@ E {}
 T {casc divider} -960 -690 0 0 0.3 0.3 {}
 T {sink cascode bias} -680 -690 0 0 0.3 0.3 {}
 T {second stage} -90 -690 0 0 0.3 0.3 {}
+T {3 mV at 0.7 mA, off in power-down
+stacked on M11, cuts its leak 4x} -10 -616 0 1 0.2 0.2 {}
+T {3 mV at 0.7 mA, off in power-down
+stacked on M12, cuts its leak 4x} 1790 -616 0 0 0.2 0.2 {}
 T {first stage} 790 -690 0 0 0.3 0.3 {}
 T {second stage} 1670 -690 0 0 0.3 0.3 {}
 T {short, off in power-down} -975 -548 0 1 0.2 0.2 {}
@@ -18,8 +22,7 @@ T {0.15 V sink vds} -630 -108 0 1 0.2 0.2 {}
 T {short, off in power-down} -570 104 0 0 0.2 0.2 {}
 T {sink cascodes off
 in power-down} -350 -16 0 0 0.2 0.2 {}
-T {wide for room at 0.86 V out
-l 0.4 for 1.3 nA/um off} -10 -396 0 1 0.2 0.2 {}
+T {wide for room at 0.86 V out} -10 -396 0 1 0.2 0.2 {}
 T {short cascode, sink rout x 13
 gate clamped, so off in power-down} -10 -176 0 1 0.2 0.2 {}
 T {400 uA at vds 0.14} -10 104 0 1 0.2 0.2 {}
@@ -44,8 +47,7 @@ gm/ID 20, 176 uA} 1170 -176 0 1 0.2 0.2 {}
 T {320 Ohm, tracks 1 / gm2} 1585 -410 0 0 0.2 0.2 {}
 T {3.0 pF, slew 25 V/us
 at slow_cold} 1585 -330 0 0 0.2 0.2 {}
-T {wide for room at 0.86 V out
-l 0.4 for 1.3 nA/um off} 1790 -396 0 0 0.2 0.2 {}
+T {wide for room at 0.86 V out} 1790 -396 0 0 0.2 0.2 {}
 T {short cascode, sink rout x 13
 gate clamped, so off in power-down} 1790 -176 0 0 0.2 0.2 {}
 T {400 uA at vds 0.14} 1790 104 0 0 0.2 0.2 {}
@@ -99,8 +101,10 @@ N -600 60 -600 90 {lab=vss}
 N -600 90 -600 200 {lab=vss}
 N -380 -60 -380 -30 {lab=vss}
 N -380 -30 -380 200 {lab=vss}
-N 0 -640 0 -470 {lab=vdd}
-N 0 -440 0 -470 {lab=vdd}
+N 0 -640 0 -590 {lab=vdd}
+N 0 -560 0 -590 {lab=vdd}
+N 0 -530 0 -470 {lab=source_p}
+N 0 -440 -40 -440 {lab=vdd}
 N 0 -410 0 -330 {lab=vop}
 N 0 -330 0 -290 {lab=vop}
 N 0 -290 0 -250 {lab=vop}
@@ -154,8 +158,10 @@ N 1540 -440 1720 -440 {lab=first_n}
 N 1540 -440 1540 -430 {lab=first_n}
 N 1540 -370 1540 -350 {lab=zero_n}
 N 1540 -290 1760 -290 {lab=von}
-N 1760 -640 1760 -470 {lab=vdd}
-N 1760 -440 1760 -470 {lab=vdd}
+N 1760 -640 1760 -590 {lab=vdd}
+N 1760 -560 1760 -590 {lab=vdd}
+N 1760 -530 1760 -470 {lab=source_n}
+N 1760 -440 1800 -440 {lab=vdd}
 N 1760 -410 1760 -330 {lab=von}
 N 1760 -330 1760 -290 {lab=von}
 N 1760 -290 1760 -250 {lab=von}
@@ -205,7 +211,7 @@ C {devices/nmos_lv.sym} -620 60 0 0 {name=M23 model=sg13_lv_nmos spiceprefix=X w
 C {lab_pin.sym} -640 60 0 0 {name=l15 lab=pdb}
 C {devices/nmos_lv.sym} -400 -60 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -420 -60 0 0 {name=l16 lab=pd}
-C {devices/pmos_lv.sym} 20 -440 0 1 {name=M11 model=sg13_lv_pmos spiceprefix=X w=500u l=0.4u ng=100 m=1 as=96.5p ad=95p ps=548.6u pd=538u}
+C {devices/pmos_lv.sym} 20 -440 0 1 {name=M11 model=sg13_lv_pmos spiceprefix=X w=700u l=0.4u ng=140 m=1 as=134.5p ad=133p ps=763.8u pd=753.2u}
 C {devices/nmos_lv.sym} 20 -220 0 1 {name=M13 model=sg13_lv_nmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u}
 C {lab_pin.sym} 40 -220 0 1 {name=l17 lab=sink_casc}
 C {lab_pin.sym} -80 -220 0 0 {name=l18 lab=vss}
@@ -248,10 +254,18 @@ C {lab_wire.sym} 1360 -440 0 0 {name=l40 lab=first_n}
 C {sg13g2_pr/rppd.sym} 1540 -400 0 1 {name=R2 model=rppd spiceprefix=X w=2u l=2.2u b=0 m=1 body=vss}
 C {lab_wire.sym} 1540 -360 0 1 {name=l41 lab=zero_n}
 C {sg13g2_pr/cap_cmim.sym} 1540 -320 0 1 {name=C2 model=cap_cmim spiceprefix=X w=45u l=45u m=1}
-C {devices/pmos_lv.sym} 1740 -440 0 0 {name=M12 model=sg13_lv_pmos spiceprefix=X w=500u l=0.4u ng=100 m=1 as=96.5p ad=95p ps=548.6u pd=538u}
+C {devices/pmos_lv.sym} 1740 -440 0 0 {name=M12 model=sg13_lv_pmos spiceprefix=X w=700u l=0.4u ng=140 m=1 as=134.5p ad=133p ps=763.8u pd=753.2u}
 C {devices/nmos_lv.sym} 1740 -220 0 0 {name=M14 model=sg13_lv_nmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u}
 C {lab_pin.sym} 1720 -220 0 0 {name=l42 lab=sink_casc}
 C {lab_pin.sym} 1840 -220 0 1 {name=l43 lab=vss}
 C {lab_wire.sym} 1760 -10 0 0 {name=l47 lab=sink_n}
 C {devices/nmos_lv.sym} 1740 60 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=210u l=0.5u ng=42 m=1 as=41.4p ad=39.9p ps=236.56u pd=225.96u}
 C {lab_pin.sym} 1720 60 0 0 {name=l48 lab=vbn}
+C {devices/pmos_lv.sym} 20 -560 0 1 {name=MS11 model=sg13_lv_pmos spiceprefix=X w=400u l=0.13u ng=80 m=1 as=77.5p ad=76p ps=441u pd=430.4u}
+C {lab_pin.sym} 40 -560 0 1 {name=l52 lab=pd}
+C {lab_wire.sym} 0 -500 0 1 {name=l53 lab=source_p}
+C {lab_pin.sym} -40 -440 0 0 {name=l54 lab=vdd}
+C {devices/pmos_lv.sym} 1740 -560 0 0 {name=MS12 model=sg13_lv_pmos spiceprefix=X w=400u l=0.13u ng=80 m=1 as=77.5p ad=76p ps=441u pd=430.4u}
+C {lab_pin.sym} 1720 -560 0 0 {name=l55 lab=pd}
+C {lab_wire.sym} 1760 -500 0 0 {name=l56 lab=source_n}
+C {lab_pin.sym} 1800 -440 0 1 {name=l57 lab=vdd}
