@@ -122,6 +122,14 @@ offset-trace: netlist
 	  >build/offset_trace/report.md || status=1; \
 	cat build/offset_trace/report.md; exit $$status
 
+# the distortion bench at typical with its tolerances as committed and ten times tighter, outside ci; it fails
+# when the third harmonic moves by 1 dB or more at either frequency
+.PHONY: distortion-tolerance
+distortion-tolerance: netlist layout
+	signoff sim signoff/babad.toml distortion --corner typical --out build/distortion_tolerance/committed
+	signoff sim signoff/babad.toml distortion --corner typical --at tolerance=0.1 --out build/distortion_tolerance/tight
+	$(PYTHON) -m meas.tolerance build/distortion_tolerance/committed build/distortion_tolerance/tight
+
 # the controller through the stock flow alone, as the flow bench runs it
 flow:
 	sh flow/run.sh

@@ -863,6 +863,15 @@ and an operating point that carries no bias current is refused.
        118 mV or less and the output equals that of an operating point with ``pd`` at 0 V
    * - noise
      - .noise at 1 MHz with noiseless source resistors, divided by the gain from the pins at 1 MHz
+   * - distortion
+     - .tran of a full-scale sine from the operating point at phase zero, 0.128125 V peak per side around 0.75 V
+       behind the 50 Ohm sources (about 0.5 V peak differential at the outputs), at 1 MHz and at 5 MHz, with
+       reltol 1e-5 and a maximum step of a 2000th of the period set in the deck. After a lead-in of 0.5 us, one
+       period at 1 MHz and two at 5 MHz are read by a single-bin DFT on a uniform grid interpolated from
+       ngspice's points. The rows take the third harmonic's distance below the fundamental in dB, so 80 dB is
+       -80 dBc. The second harmonic and the output common mode at twice the signal frequency, against the
+       differential fundamental, are printed only. No mismatch is drawn, so the second harmonic is a floor of the
+       simulation and not a figure of silicon
    * - supply
      - .tran, active, then power-down with ``pd`` at vdd for 500 us and at 1.08 V for 100 us, each read over the
        end of its hold. A window fails when the mean of its last fifth differs from that of its first by more

@@ -586,3 +586,58 @@ Power-up operating point
 Sources with a dc value and a waveform
    ngspice starts a transient from the dc value of a source that has both, not from the waveform at time zero. The
    step, wake and bias_start benches set the dc value to the waveform's start before each transient.
+
+Distortion read at the simulator's own accuracy
+   ngspice's Fourier analysis resamples onto 200 points a period by linear interpolation, and the configuration's
+   reltol of 1e-4 allows errors of the same order, so a bench read that way finds its own floor near -80 dBc. The
+   distortion bench sets reltol to 1e-5 and a maximum step of a 2000th of the period (0.5 ns at 1 MHz, 0.1 ns at
+   5 MHz) in its own control block, and ``meas/core.py`` reads the harmonics by a single-bin DFT over whole periods
+   on a uniform grid of 4096 points a period, interpolated by cubics from ngspice's points. It refuses a window
+   that misses a whole number of periods by more than 1e-7 of a period and points more than a 1000th of a period
+   apart. ``make distortion-tolerance`` runs the bench at typical as committed and with reltol and the maximum
+   step both ten times smaller (reltol 1e-6, 0.05 ns and 0.01 ns). The third harmonic read 93.5122 and 93.5127 dB
+   below the fundamental at 1 MHz and 83.3537 and 83.3533 dB at 5 MHz, a move of less than 0.001 dB against the
+   1 dB that the target allows (OTA core extracted, 14 min 16 s for both runs).
+
+   The sine starts from the operating point at phase zero, so the loops first see a step in slope. The table gives
+   the third harmonic read over one period that starts later and later in a record of 2.5 us before the window at
+   typical and 1.5 us at slow_cold (``signoff sim signoff/babad.toml distortion --corner typical --at
+   settle=2.5u`` and ``--corner slow_cold --at settle=1.5u``, OTA core extracted). The output comes within 1 uV of
+   its periodic state 30 ns after the start at typical and 50 ns at slow_cold. The bench keeps 0.5 us before the
+   window, and the post script prints where the levels stop moving by more than 0.1 dB (``settled_1mhz_ns`` and
+   ``settled_5mhz_ns``, 10 to 30 ns at the five corners) and refuses a run in which they still move after half of
+   that time. Each corner takes 72 to 119 s for both frequencies on one ngspice thread.
+
+   .. list-table:: Third harmonic (dBc) against the start of a one-period window
+      :header-rows: 1
+
+      * - start
+        - typical, 1 MHz
+        - typical, 5 MHz
+        - slow_cold, 1 MHz
+        - slow_cold, 5 MHz
+      * - 0 ns
+        - -79.6
+        - -53.9
+        - -73.9
+        - -48.9
+      * - 10 ns
+        - -93.44
+        - -84.23
+        - -86.38
+        - -70.64
+      * - 20 ns
+        - -93.51
+        - -83.35
+        - -87.08
+        - -67.69
+      * - 50 ns
+        - -93.51
+        - -83.35
+        - -87.10
+        - -67.67
+      * - 500 ns and later
+        - -93.51
+        - -83.35
+        - -87.10
+        - -67.67

@@ -163,3 +163,81 @@ def lowest(values):
     if not values:
         raise MeasureError("no values to compare")
     return min(values)
+
+
+# a window may miss a whole number of periods by this fraction of a period, where the fundamental and a dc level
+# of the same size leak below -125 dBc into the harmonic bins
+PERIOD_TOLERANCE = 1e-7
+# largest gap between the simulator's points, as a fraction of the period
+POINT_SPACING = 1e-3
+GRID_POINTS = 4096
+
+
+def whole_periods(frequency, begin, end):
+    """Number of periods of frequency between begin and end, refused unless it is a whole number."""
+    if not frequency > 0:
+        raise MeasureError(f"signal frequency {frequency} is not positive")
+    cycles = (end - begin) * frequency
+    count = round(cycles)
+    if count < 1 or abs(cycles - count) > PERIOD_TOLERANCE:
+        raise MeasureError(f"window of {cycles:.9g} periods is not a whole number of periods")
+    return count
+
+
+def resample(time, signal, grid):
+    """Cubic Lagrange interpolation of unevenly spaced points onto a grid inside them."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(time) < 4:
+        raise MeasureError("fewer than four points to interpolate")
+    index = np.clip(np.searchsorted(time, grid, side="right") - 2, 0, len(time) - 4)
+    result = np.zeros(len(grid))
+    for j in range(4):
+        weight = np.ones(len(grid))
+        for m in range(4):
+            if m != j:
+                weight *= (grid - time[index + m]) / (time[index + j] - time[index + m])
+        result += weight * signal[index + j]
+    return result
+
+
+def tones(time, signal, frequency, begin, end, orders):
+    """Complex peak amplitude of each multiple of frequency in orders, by a single-bin DFT from begin to end.
+
+    The record may be unevenly spaced, as ngspice writes it. It is interpolated onto a uniform grid of
+    GRID_POINTS a period, over which the DFT of a whole number of periods has no leakage.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    periods = whole_periods(frequency, begin, end)
+    if len(time) != len(signal) or len(time) < 4:
+        raise MeasureError("waveform is empty or its columns differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards in the record")
+    if begin < time[0] or end - time[-1] > 1e-9 / frequency:
+        raise MeasureError(f"window {begin:.6g} to {end:.6g} s lies outside the record")
+
+    # repeated time points at breakpoints carry no information and would divide by zero
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    time, signal = time[keep], signal[keep]
+
+    first = max(np.searchsorted(time, begin, side="right") - 1, 0)
+    last = min(np.searchsorted(time, end, side="left"), len(time) - 1)
+    gap = np.max(np.diff(time[first:last + 1]))
+    if gap > POINT_SPACING / frequency:
+        raise MeasureError(f"points are {gap * frequency:.3g} of a period apart, more than {POINT_SPACING:g}")
+
+    count = periods * GRID_POINTS
+    grid = begin + (end - begin) * np.arange(count) / count
+    values = resample(time, signal, np.minimum(grid, time[-1]))
+    phase = 2 * np.pi * frequency * (grid - begin)
+    return [2 * np.mean(values * np.exp(-1j * order * phase)) for order in orders]
+
+
+def harmonic_levels(time, signal, frequency, begin, end, orders=(2, 3)):
+    """Peak fundamental and the level of each harmonic in orders in dBc, over whole periods."""
+    amplitudes = tones(time, signal, frequency, begin, end, (1,) + tuple(orders))
+    fundamental = abs(amplitudes[0])
+    if not fundamental > 1e-9:
+        raise MeasureError("the waveform carries no fundamental")
+    return fundamental, [20 * math.log10(max(abs(value), 1e-300) / fundamental) for value in amplitudes[1:]]

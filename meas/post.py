@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -8,6 +9,7 @@ from meas.core import (
     bandwidth_3db,
     column,
     gain_error_pct,
+    harmonic_levels,
     input_noise_nv,
     loop_gain,
     lowest,
@@ -15,6 +17,7 @@ from meas.core import (
     read_table,
     settling_time,
     slew_rate,
+    tones,
     unity_frequency,
 )
 
@@ -262,6 +265,62 @@ def offset(folder):
     return {"vos_mv": window_mean(time, vod, time[-1] - 50e-9, time[-1]) / 2 * 1e3}
 
 
+DISTORTION_RUNS = {"1mhz": 1e6, "5mhz": 5e6}
+# the window read starts no earlier than this, and the levels must hold still over the second half of it
+DISTORTION_SETTLE = 0.5e-6
+SCAN_STEP = 10e-9
+SETTLED_DB = 0.1
+# a level below this is a floor of the simulation, and its wander is not a settling
+FLOOR_DBC = -120.0
+
+
+def distortion_levels(time, vod, vcm, frequency, begin, end):
+    """Fundamental of vod, its second and third harmonics and the 2f component of vcm against it (dBc)."""
+    fundamental, (hd2, hd3) = harmonic_levels(time, vod, frequency, begin, end)
+    (common,) = tones(time, vcm, frequency, begin, end, (2,))
+    return fundamental, hd2, hd3, 20 * math.log10(max(abs(common), 1e-300) / fundamental)
+
+
+def settled_start(time, vod, vcm, frequency, begin):
+    """Earliest start of a one-period window from which every later start up to begin, by SCAN_STEP, reads the
+    same levels as the window at begin within SETTLED_DB."""
+    period = 1 / frequency
+
+    def levels(start):
+        read = distortion_levels(time, vod, vcm, frequency, start, start + period)
+        return [max(level, FLOOR_DBC) for level in read[1:]]
+
+    reference = levels(begin)
+    settled = begin
+    for start in SCAN_STEP * np.arange(math.ceil(begin / SCAN_STEP - 1e-6) - 1, -1, -1):
+        if max(abs(a - b) for a, b in zip(levels(start), reference)) > SETTLED_DB:
+            break
+        settled = start
+    return settled
+
+
+def distortion(folder):
+    figures = {}
+    for name, frequency in DISTORTION_RUNS.items():
+        time, vod, vcm = load(folder, f"sine_{name}.txt", "vod", "vcm")
+        end = time[-1]
+        periods = math.floor((end - DISTORTION_SETTLE) * frequency + 1e-6)
+        if periods < 1:
+            raise MeasureError(f"sine_{name}.txt ends {end * 1e6:.3g} us in, short of a period after settling")
+        begin = end - periods / frequency
+        fundamental, hd2, hd3, common = distortion_levels(time, vod, vcm, frequency, begin, end)
+        settled = settled_start(time, vod, vcm, frequency, begin)
+        if settled > begin / 2:
+            raise MeasureError(f"sine_{name}.txt: the levels still move {settled * 1e9:.0f} ns in, "
+                               f"later than half the {begin * 1e9:.0f} ns before the window")
+        figures[f"fundamental_{name}_v"] = fundamental
+        figures[f"hd2_below_fundamental_{name}_db"] = -hd2
+        figures[f"hd3_below_fundamental_{name}_db"] = -hd3
+        figures[f"cm_2f_below_fundamental_{name}_db"] = -common
+        figures[f"settled_{name}_ns"] = settled * 1e9
+    return figures
+
+
 BENCHES = {
     "closed_loop": closed_loop,
     "loop_dm": loop_dm,
@@ -272,6 +331,7 @@ BENCHES = {
     "supply": supply,
     "bias_start": bias_start,
     "offset": offset,
+    "distortion": distortion,
 }
 
 

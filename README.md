@@ -121,7 +121,9 @@ writes the stage gain and power-down tables of the design notes, and `make offse
 OTA schematic there (the mismatch run on the schematic and on it split into one device a finger, and the offset
 for each multi-finger device made 2 nm longer). `make predict` writes `build/predict/report.md`,
 the stage-equation predictions of `model/predict.py` against the OTA schematic at typical with a 15 % goal.
-`make flow` runs the controller through the stock flow alone, as the flow bench does. `python3 tools/plots.py`
+`make distortion-tolerance` runs the distortion bench at typical as committed and with its reltol and maximum step
+ten times smaller, and fails if the third harmonic moves by 1 dB or more. `make flow` runs the controller through
+the stock flow alone, as the flow bench does. `python3 tools/plots.py`
 (with matplotlib) redraws the closed-loop, step, wake-up and loop plots in `doc/plots` from the run folders that
 `signoff run` leaves, and `make pictures` (with rsvg-convert and ImageMagick) redraws the OTA schematic and layout
 pictures.
@@ -134,7 +136,7 @@ pictures.
 | `xschem/babad_*.sch`, `.sym` | the four leaf cells, drawn by hand |
 | `layout/babad_ota.tcl` | the Magic script that draws the OTA core, and `extblock.py`, which adds the rppd's EXTBlock to its GDS |
 | `benches/*.sp` | one ngspice deck for each bench of the sign-off configuration |
-| `meas/` | the measurements that the benches' post scripts make (settling, double injection, gain error, noise, start-up) |
+| `meas/` | the measurements that the benches' post scripts make (settling, double injection, gain error, noise, start-up, harmonics) |
 | `model/gmid.py`, `model/predict.py` | gm/ID tables from ngspice sweeps, and the stage-equation predictions |
 | `model/babad.va`, `model/bench.py`, `model/fit.py` | the Verilog-A model, its command bench and its fit |
 | `rtl/babad_ctrl.sv` | the controller |
