@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DEVICES := build/xschem/devices/nmos_lv.sym build/xschem/devices/pmos_lv.sym
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset model
+BENCHES := closed_loop loop_dm loop_cm step wake noise distortion supply bias_start offset model
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
 .PHONY: all netlist layout ctrl model flow rules gmid predict typical crossings analysis offset-trace pictures test pytest \
@@ -93,8 +93,9 @@ crossings: netlist layout ctrl model
 
 # the stage gain and power-down branch tables of the design notes, on the schematics, outside ci
 analysis: netlist
-	@for corner in typical slow_hot slow_hot_lowrc fast_hot ff_low_hot; do \
-	  signoff sim sweeps/analysis.toml stages --corner $$corner --schematic --out build/analysis/stages_$$corner || exit 1; \
+	@for corner in typical slow_cold slow_hot slow_hot_lowrc fast_hot ff_low_hot; do \
+	  signoff sim sweeps/analysis.toml stages --corner $$corner --schematic --at source_cm=0.7125,0.75,0.78 \
+	    --out build/analysis/stages_$$corner || exit 1; \
 	done
 	signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic --out build/analysis/power_down
 

@@ -315,11 +315,92 @@ gain was then worked through by hand and by two runs on the drawn core.
        slow_hot_lowrc.
      - moderate
      - Every gain candidate is also read with the OTA input at 0.72 V, and a row will hold the gain at gain four.
-     - every attempt of the gain repair was read there (design notes); the kept design gives 59.9 dB; the row
-       comes with the programmable gain
+     - the row ``open_loop_gain_input_720`` (``loop_dm`` with the source common mode at 0.78 V) at every corner;
+       every attempt of the headroom repair was read there (design notes)
    * - 35
      - A gain change whose make coincides with the edge at which pd rises would hold both selects through the
        whole power-down.
      - moderate
      - A pending break completes on the next edge whatever pd does.
      - not built yet: it comes with the controller's gain selects
+
+Review of the headroom and distortion plan
+------------------------------------------
+
+After the gain repair landed, the plan's sections on the operating point, the open-loop gain over the input
+common mode, distortion and the budgets were revised and read once more by hand. Two of the findings were then
+measured on the landed design, 36 by single changes to the schematic and 39 by a full-scale sine at 5 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The pair and its cascode share the room between the tail and the first-stage output, (vdd - VSG11) -
+       (Vcm - VGS1), and the cascode gate only divides it. At full scale the two had 56 mV together above
+       saturation at slow_hot_lowrc and 38 mV at ff, 1.08 V, 125 C, about 20 mV less with the OTA input at
+       0.72 V. A cascode gate 29 mV higher gave 57.60 dB at that crossing against 57.55 dB, a 700 um second stage
+       57.55 dB, and the load with its CMFB master at L = 2 um 59.81 dB, at the cost of the common-mode margin
+       (64.4 to 32.9 deg at fast_hot).
+     - serious
+     - The load's conductance is the lever at the crossing and is kept apart from the capacitance on vcmfb; the
+       second stage is widened for the slow hot corners with its power-down leakage cut by a stacked switch; the
+       full-scale loss is traced to its device; the margin table gains the pair-and-cascode room and VSG11 less
+       the load's saturation voltage at 0.675, 0.70 and 0.72 V.
+     - ``loop_dm`` at the three input levels (rows ``open_loop_gain_input_675`` and ``open_loop_gain_input_720``
+       at every corner); the attempts and the margin and stage tables in the design notes. The crossing is not
+       mended and stays listed
+   * - 37
+     - A replica branch that returns up to 10 uA through the tail node takes 2.9 % of the pair's current, and the
+       output common mode follows the match of the CMFB tails to the OTA tail at about 1 mV per 0.1 %, so it
+       would move by 12 to 29 mV.
+     - serious
+     - No DC current enters the tail node. A cascode gate that follows the input common mode senses the tail
+       through a gate, or through a replica pair on the OTA inputs.
+     - the kept design adds no branch at the tail node; the split-load attempt's replica pair sat on the OTA
+       inputs and its output common-mode error is in the design notes; ``step.vcm_err_mv`` and
+       ``wake.vcm_err_mv`` at every corner
+   * - 38
+     - A cascode gate node left to float in power-down costs the cascodes two decades of cut-off at ff and
+       125 C, and one clamped to vss takes a 10 uA replica about 280 ns to lift again (400 ns at slow_cold).
+     - serious
+     - Every new bias node is clamped in power-down, and one that holds a large gate gets a release pull-up that
+       acts only while its branch carries no current, so that it is within 50 mV of its level 40 ns after
+       release at slow_cold. The wake bench saves that node.
+     - the kept design adds no bias node: the new source switches take pd itself. ``supply.ipd_ua`` at fast_hot
+       and ``wake.settle_ns`` at slow_cold
+   * - 39
+     - The pair carries Cc dVout/dt, a fraction of 0.22 to 0.26 of its bias current at 5 MHz and full scale, and
+       its third-order term is cut only by the loop gain at 15 MHz, about 2.5. The estimate is -63 to -74 dBc,
+       and a run gave -68.1 dBc at slow_cold.
+     - serious
+     - The 5 MHz row is set at -66 dBc with -70 dBc as the aim, and the stage equations print the 5 MHz third
+       harmonic at every corner.
+     - the ``distortion`` bench at every corner; the prediction report
+   * - 40
+     - ngspice's Fourier analysis resamples onto 200 points a period by linear interpolation, an error near
+       -78 dB, and loose time-step tolerances add errors of the same order, so a bench read that way sees its own
+       floor near -80 dBc.
+     - serious
+     - The bench sets reltol 1e-5 or tighter and a maximum step of a 2000th of the period or less, and reads the
+       harmonics by a single-bin DFT on a fine uniform grid over whole periods. Its tests include a pure sine on
+       uneven time points and a run with tolerances ten times tighter.
+     - the ``distortion`` bench and its tests
+   * - 41
+     - A single pole near 23 MHz at slow_cold needs 48 ns to settle to 0.1 % at gain four before any slewing, so
+       a 40 ns target cannot hold there.
+     - moderate
+     - The settling target is 40 ns at gains one and two and 60 ns at gain four; the 80 ns row stands at every
+       gain.
+     - not built yet: it comes with the programmable gain
+   * - 42
+     - A crossing that is mended leaves the pending list, and then no run watches it.
+     - moderate
+     - A mended crossing becomes a row of the project at its case, by the row's ``at`` key; a crossing that is
+       not mended stays listed.
+     - ff, 1.08 V, 125 C is not mended and stays in ``signoff/pending``; no crossing was mended in this round

@@ -5,11 +5,16 @@ babad stage gains and device conductances at zero and full-scale input
 * ground and the stage gains multiply to loop_dm's a0
 .include "$ROOT/spice/babad.spice"
 
+* source common mode 0.75 V; 0.7125 and 0.78 V put the ota input where gains
+* one and four will
+.param source_cm = 0.75
+.csparam source_cm = {source_cm}
+
 vsup vdd 0 {vdd}
 vcm vocm 0 0.6
 vpd pd 0 0
-vsp sp 0 dc 0.75
-vsn sn 0 dc 0.75
+vsp sp 0 dc {source_cm}
+vsn sn 0 dc {source_cm}
 rsp sp inp 50
 rsn sn inn 50
 xbias vdd 0 pd pdr pdb vbn vbp babad_bias
@@ -28,8 +33,8 @@ set num_threads=1
 let level = 0
 foreach name zero full
   let side = 0.128125 * level
-  let high = 0.75 + side
-  let low = 0.75 - side
+  let high = source_cm + side
+  let low = source_cm - side
   alter vsp dc = $&high
   alter vsn dc = $&low
   op
@@ -45,7 +50,7 @@ foreach name zero full
     let gds = @n.xota.{$dev}.nsg13_lv_nmos[gds]
     echo "$name $dev ids $&ids vds $&vds vdss $&vdss gm $&gm gmb $&gmb gds $&gds"
   end
-  foreach dev xm7 xm8 xm9 xm10 xm11 xm12
+  foreach dev xm7 xm8 xm9 xm10 xm11 xm12 xms11 xms12
     let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
     let vds = @n.xota.{$dev}.nsg13_lv_pmos[vds]
     let vdss = @n.xota.{$dev}.nsg13_lv_pmos[vdss]
@@ -54,6 +59,15 @@ foreach name zero full
     let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]
     echo "$name $dev ids $&ids vds $&vds vdss $&vdss gm $&gm gmb $&gmb gds $&gds"
   end
+
+  * headroom of the plus side: pair and cascode room less both saturation
+  * voltages, vsg of the second stage less the load's saturation voltage, and
+  * the drop across the second stage's source switch
+  let pair_room = @n.xota.xm1.nsg13_lv_nmos[vds] - @n.xota.xm1.nsg13_lv_nmos[vdss] + @n.xota.xm3.nsg13_lv_nmos[vds] - @n.xota.xm3.nsg13_lv_nmos[vdss]
+  let vsg_second = v(xota.source_p) - v(xota.first_p)
+  let load_room = vsg_second - @n.xota.xm7.nsg13_lv_pmos[vdss]
+  let switch_drop = v(vdd) - v(xota.source_p)
+  echo "$name headroom: pair and cascode $&pair_room vsg11 $&vsg_second vsg11 less load vdss $&load_room switch drop $&switch_drop"
 
   * output conductances of each stage, per side (siemens)
   let gload_p = @n.xota.xm7.nsg13_lv_pmos[gds] + @n.xota.xm9.nsg13_lv_pmos[gds]
