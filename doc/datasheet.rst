@@ -635,11 +635,12 @@ bandwidth stays at 25.8 MHz there, because the faulted loop peaks (design notes,
 Predictions
 -----------
 
-``model/predict.py`` applies the stage equations to the gm/ID tables of ``model/gmid.py``, with Rin and Rf read
-from the feedback ladder's netlist, and compares them with the OTA schematic at typical (``make predict``, run in
-the same CI run). Four of the five figures are within the project's 15 % goal. The phase margin is predicted
-17.2 % high: the equations hold the second pole, the nulling zero and the feedback pole with an estimated 0.15 pF
-on each feedback node, and the 12 deg they leave out were not traced to a pole. ``signoff/pending`` lists it.
+``model/predict.py`` applies the stage equations to the gm/ID tables of ``model/gmid.py``, with every size read
+from the netlists, and compares them with the OTA schematic at typical (``make predict``). All five figures are
+within the project's 15 % goal. The phase margin holds the second pole, the nulling zero, the pole at the cascode
+source and the feedback factor of the rppd ladder with its own capacitance and the OTA's input capacitance (design
+notes, Phase margin of the stage equations). The report also gives the input pair's share of the 5 MHz third
+harmonic at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -649,13 +650,13 @@ on each feedback node, and the 12 deg they leave out were not traced to a pole. 
      - schematic
      - error
    * - gain-bandwidth, MHz
-     - 182.0
+     - 177.6
      - 166.7
-     - +9.2 %
+     - +6.6 %
    * - phase margin, deg
-     - 84.9
+     - 74.1
      - 72.4
-     - +17.2 % (outside the goal)
+     - +2.3 %
    * - open-loop gain, dB
      - 64.0
      - 67.3

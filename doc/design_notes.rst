@@ -506,8 +506,47 @@ Prediction with a fixed feedback network
    open-loop gain and the feedback pole of a network that no longer exists: 62.0 dB and 683 MHz, and a phase margin
    of 87.3 deg against 72.4 deg on the schematic (``make predict`` in ``.ci/run``, 2026-12-25). It now reads both
    from the feedback ladder's netlist (3002 and 6004 Ohm), which gives 64.0 dB against 67.3 dB and a feedback pole
-   of 455 MHz. The phase margin is still predicted at 84.9 deg, 17.2 % high against the project's 15 % goal; the
-   missing 12 deg were not traced to a pole, and the miss stands in ``signoff/pending``.
+   of 455 MHz. The phase margin was still predicted at 84.9 deg, 17.2 % high against the project's 15 % goal,
+   which the next entry traces.
+
+Phase margin of the stage equations
+   ``loop_dm`` was run at typical on the schematics with one change at a time in copies of the OTA and ladder
+   netlists under ``build/`` (``signoff sim`` on a configuration there that points at the copies). Without a change
+   the full-scale case gives 72.43 deg at a crossover of 50.4 MHz.
+
+   ============================================================ ========== ==========
+   change on both sides                                          margin     shift
+                                                                 deg        deg
+   ============================================================ ========== ==========
+   0.64 pF more on pair_p (the cascode source, about 0.74 pF)    69.82      -2.61
+   0.32 pF less on pair_p                                        73.77      +1.34
+   1.15 pF more on first_p (M11's gate and the drains there)     68.64      -3.79
+   0.1 pF more on vxp                                            69.07      -3.36
+   70 fF less on vxp (half its wire and OTA input)               74.90      +2.47
+   ladder units as plain 300.2 Ohm resistors                     78.42      +5.99
+   0.1 pF more on zero_p                                         72.58      +0.15
+   80 fF more on sink_p (doubled)                                72.41      -0.02
+   0.1 pF more on vop                                            72.06      -0.37
+   ============================================================ ========== ==========
+
+   No single pole holds the missing 12.5 deg. The pole at the cascode source, M3's gm and body term (3.8 mS)
+   against that node, lies near 950 MHz and costs about 3 deg. The larger share is on the feedback node. The rppd
+   capacitance spread along the ladder costs 6 deg, where the equations held an estimated 0.15 pF, and the OTA input
+   puts 121 fF on each feedback node (from ``loop_dm``'s input current) against 25 fF in the equations. The gm/ID
+   tables' Cgg leaves out the gate overlap, which PSP reports apart, and the pair's 34 fF of gate-drain overlap is
+   multiplied by the inverted gain of the cascode source.
+
+   The tables now carry the source capacitance, both gate overlaps and gmb/gm, and ``model/predict.py`` adds three
+   stage equations read from the netlists: the cascode-source pole (with the junctions from the netlist's areas),
+   the OTA input capacitance with its overlap and Miller share, and the feedback factor of the ladder with each
+   rppd unit's area and perimeter capacitance from the kit's model and the ladder's wire capacitor. ``make
+   predict`` now gives 74.1 deg against 72.4 deg (+2.3 %). Of the 10.8 deg it takes off, the cascode pole accounts
+   for 4.1 deg, the input capacitance for 5.4 deg and the ladder's own capacitance for 1.3 deg beyond the estimate
+   it replaces. The gain-bandwidth moves with the cascode pole from 182.0 to 177.6 MHz (+6.6 % against 166.7 MHz).
+   The tail and sink currents now come from the beta multiplier solved on the tables, 1.999 uA/um on vbn against
+   the 2.0 uA/um constant they replace, which moves the slew rate and the supply current by less than 0.1 %. The
+   tables' overlap is that of one 10 um finger (0.62 fF/um), while the OTA's 5 um fingers give 0.43 fF/um, so the
+   equations put 163 fF on each input and 0.82 pF on the cascode source and err towards a lower margin.
 
 Wake bench with the controller
    The first wake bench with the synthesised controller took 11.5 minutes at typical. ngspice holds the largest

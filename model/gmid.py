@@ -19,7 +19,7 @@ VDS = 0.3
 VDS_OFF = 1.32
 VGS_STEP = 0.005
 VGS_MAX = 1.2
-PARAMETERS = ("ids", "gm", "gds", "cgg")
+PARAMETERS = ("ids", "gm", "gds", "cgg", "gmb", "css", "cgsol", "cgdol")
 
 
 def kit_path(*parts):
@@ -83,7 +83,7 @@ def sweep(point):
         off = read_columns(os.path.join(folder, "off.txt"), 1)
 
     vgs = np.abs(data[:, 0])
-    ids, gm, gds, cgg = (np.abs(data[:, k + 1]) for k in range(len(PARAMETERS)))
+    ids, gm, gds, cgg, gmb, css, cgsol, cgdol = (np.abs(data[:, k + 1]) for k in range(len(PARAMETERS)))
     # below a few pA the ratios are noise
     keep = ids > 1e-12
     table = {
@@ -93,6 +93,10 @@ def sweep(point):
         "gm_gds": gm[keep] / gds[keep],
         "ft": gm[keep] / (2 * np.pi * cgg[keep]),
         "cgg_w": cgg[keep] / WIDTH_UM,
+        "gmb_gm": gmb[keep] / gm[keep],
+        "css_w": css[keep] / WIDTH_UM,
+        "cgsol_w": cgsol[keep] / WIDTH_UM,
+        "cgdol_w": cgdol[keep] / WIDTH_UM,
     }
     return point, {name: values.tolist() for name, values in table.items()}, abs(off[0, 1]) / WIDTH_UM
 
@@ -102,6 +106,7 @@ def build(workers):
               for temperature in TEMPERATURES for length in LENGTHS_UM]
     tables = {"width_um": WIDTH_UM, "vds": VDS, "vds_off": VDS_OFF, "units": {
         "vgs": "V", "id_w": "A/um", "gm_id": "1/V", "gm_gds": "V/V", "ft": "Hz", "cgg_w": "F/um",
+        "gmb_gm": "A/A", "css_w": "F/um", "cgsol_w": "F/um", "cgdol_w": "F/um",
         "ioff_w": "A/um at vgs = 0 and |vds| = vds_off"}, "curves": {}}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for (device, process, temperature, length), table, ioff in pool.map(sweep, points):
