@@ -1,7 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+
+# every python step, the benches' post scripts included, runs from a virtual environment under build, made with
+# the python3 that the caller's PATH gives, because Debian's own python refuses pip outside one
+VENV := build/venv
+VENV_READY := $(VENV)/.installed
+VENV_PACKAGES := pytest numpy klayout
+SYSTEM_PYTHON := $(shell PATH='$(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))' command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
+PYTHON := python3
 
 CELLS := babad_ota babad_cmfb babad_bias babad_fb
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -11,10 +19,19 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := closed_loop loop_dm loop_cm step wake noise supply bias_start offset model
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
-.PHONY: all netlist layout ctrl model flow rules gmid predict typical crossings analysis offset-trace pictures test pytest \
-  signoff matching clean
+.PHONY: all venv netlist layout ctrl model flow rules gmid predict typical crossings analysis offset-trace pictures test \
+  pytest signoff matching clean
 
 all: netlist layout ctrl model gmid
+
+venv: $(VENV_READY)
+
+$(VENV_READY):
+	@test -n "$(SYSTEM_PYTHON)" || { echo "no python3 on PATH to make $(VENV) from" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(VENV_PACKAGES)
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -31,14 +48,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(DEVICES)
 # the OTA core, drawn with the kit's Magic generators; Magic leaves EXTBlock out of the rppd
 layout: build/layout/babad_ota.gds
 
-build/layout/babad_ota.gds: layout/babad_ota.tcl layout/extblock.py
+build/layout/babad_ota.gds: layout/babad_ota.tcl layout/extblock.py | $(VENV_READY)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1 \
 	  || { cat build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
 # the project's own measurement of LU.b and the wide-metal spacing on the drawn core; both always run
-rules: layout
+rules: layout | $(VENV_READY)
 	@status=0; \
 	$(PYTHON) tools/rule_latchup.py build/layout/babad_ota.gds || status=1; \
 	$(PYTHON) tools/rule_wide_metal.py build/layout/babad_ota.gds || status=1; \
@@ -48,7 +65,7 @@ rules: layout
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 ctrl: build/ctrl/babad_ctrl.spice
 
-build/ctrl/babad_ctrl.spice: rtl/babad_ctrl.sv tools/ctrl_spice.py
+build/ctrl/babad_ctrl.spice: rtl/babad_ctrl.sv tools/ctrl_spice.py | $(VENV_READY)
 	@mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -p "read_slang $<; synth -top babad_ctrl -flatten; \
 	  dfflibmap -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
@@ -67,17 +84,17 @@ build/model/babad.osdi: model/babad.va
 
 gmid: build/gmid/tables.json
 
-build/gmid/tables.json: model/gmid.py
+build/gmid/tables.json: model/gmid.py | $(VENV_READY)
 	$(PYTHON) model/gmid.py --out build/gmid
 
-predict: netlist gmid
+predict: netlist gmid | $(VENV_READY)
 	$(PYTHON) model/predict.py --tables build/gmid/tables.json --report build/predict/report.md
 	@cat build/predict/report.md
 
 # the whole driver at the typical corner, the benches side by side with one ngspice thread each; every bench
 # runs and the target fails if any of them missed a row or gave no figure
 JOBS ?= $(shell nproc)
-typical: netlist layout ctrl model
+typical: netlist layout ctrl model | $(VENV_READY)
 	@mkdir -p build/typical
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
 	  'signoff sim signoff/babad.toml BENCH --corner typical --out build/typical/BENCH >build/typical/BENCH.log 2>&1; \
@@ -85,14 +102,14 @@ typical: netlist layout ctrl model
 
 # every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log; it runs
 # them all and exits non-zero if any run missed a row or gave no figure
-crossings: netlist layout ctrl model
+crossings: netlist layout ctrl model | $(VENV_READY)
 	@status=0; : >build/crossings.log; \
 	for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner >>build/crossings.log 2>&1 || status=1; \
 	done; done; grep -v '^Not a sign-off' build/crossings.log; exit $$status
 
 # the stage gain and power-down branch tables of the design notes, on the schematics, outside ci
-analysis: netlist
+analysis: netlist | $(VENV_READY)
 	@for corner in typical slow_hot slow_hot_lowrc fast_hot ff_low_hot; do \
 	  signoff sim sweeps/analysis.toml stages --corner $$corner --schematic --out build/analysis/stages_$$corner || exit 1; \
 	done
@@ -106,7 +123,7 @@ TRACE_JOBS ?= 2
 TRACE_SIM := signoff sim sweeps/offset_trace.toml offset --corner typical
 TRACE_CELL := build/xschem/babad_ota.spice
 
-offset-trace: netlist
+offset-trace: netlist | $(VENV_READY)
 	rm -rf build/offset_trace
 	$(PYTHON) sweeps/offset_trace.py netlists --cell $(TRACE_CELL) --out build/offset_trace/netlists
 	@status=0; \
@@ -123,21 +140,23 @@ offset-trace: netlist
 	cat build/offset_trace/report.md; exit $$status
 
 # the controller through the stock flow alone, as the flow bench runs it
-flow:
+flow: | $(VENV_READY)
 	sh flow/run.sh
 
 # the schematic and layout pictures of doc/plots, outside ci
-pictures: layout
+pictures: layout | $(VENV_READY)
+	@command -v rsvg-convert >/dev/null || { apt-get update -qq && apt-get install -y -qq librsvg2-bin; }
+	@command -v magick >/dev/null || { apt-get update -qq && apt-get install -y -qq imagemagick; }
 	sh tools/pictures.sh
 
-pytest:
+pytest: | $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # extracted capacitance of the OTA's node pairs, read from the netlist that the run of signoff/babad_ota.toml leaves
-matching:
+matching: | $(VENV_READY)
 	$(PYTHON) tools/pair_capacitance.py build/signoff/babad_ota/netlists/babad_ota.spice
 
-signoff: netlist layout ctrl model
+signoff: netlist layout ctrl model | $(VENV_READY)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: netlist layout ctrl model rules gmid pytest predict signoff matching

@@ -89,11 +89,11 @@ resistor at four times its length takes the model's gain-bandwidth to 40.1 MHz a
 count gives 110 failures in the controller testbench.
 
 The whole CI run took 11 min 52 s on 8 cores, and both configurations end in SIGNOFF PASS. Every row of the
-specification is met at its five corners. The misses at the ff, 1.08 V, 125 C crossing, outside those corners, and
-the stage equations' phase margin, 17.2 % above the schematic's against the project's 15 % goal, stand in
-`signoff/pending` with their figures. Every part, cell and fault of the specification is built. The offset stretch
-row is met on the drawn core by its figure, but the upper bound of its sigma lies above the limit; the schematic
-gives 4.97 mV over the same seeds, and the design notes trace the difference to the input pair's shared length draw.
+specification is met at its five corners. The misses at the ff, 1.08 V, 125 C crossing, outside those corners, stand
+in `signoff/pending` with their figures. Every part, cell and fault of the specification is built. The offset
+stretch row is met on the drawn core by its figure, but the upper bound of its sigma lies above the limit; the
+schematic gives 4.97 mV over the same seeds, and the design notes trace the difference to the input pair's shared
+length draw.
 
 The datasheet in `doc/datasheet.rst` has every figure at every corner, and `doc/design_review.rst` and
 `doc/design_notes.rst` hold the review findings, the design failures met so far, and the stage gain and power-down
@@ -103,9 +103,11 @@ tables of the kept design.
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, OpenVAF, xschem,
 Magic, netgen, Yosys with read_slang, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (default
-`/opt/orfs/flow`) with OpenROAD and OpenSTA, Python 3 with NumPy, pytest and the KLayout module, and `signoff`, the
-project's sign-off command. Only SIGNOFF PASS, the last line that
-`signoff run` prints, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`/opt/orfs/flow`) with OpenROAD and OpenSTA, Python 3 with its venv module, and `signoff`, the project's sign-off
+command. The Makefile makes `build/venv` from the `python3` on PATH, installs NumPy, pytest and the KLayout module
+into it and puts it first on PATH, so every Python step and the benches' post scripts run from it. Only SIGNOFF
+PASS, the last line that `signoff run` prints, is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -116,15 +118,15 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
 ranges of the specification cross outside its five corners, as a record outside CI. It runs every bench there and
-exits non-zero while a row is missed (two are, at one crossing, listed in `signoff/pending`). `make analysis`
-writes the stage gain and power-down tables of the design notes, and `make offset-trace` the offset trace of the
-OTA schematic there (the mismatch run on the schematic and on it split into one device a finger, and the offset
-for each multi-finger device made 2 nm longer). `make predict` writes `build/predict/report.md`,
-the stage-equation predictions of `model/predict.py` against the OTA schematic at typical with a 15 % goal.
-`make flow` runs the controller through the stock flow alone, as the flow bench does. `python3 tools/plots.py`
-(with matplotlib) redraws the closed-loop, step, wake-up and loop plots in `doc/plots` from the run folders that
-`signoff run` leaves, and `make pictures` (with rsvg-convert and ImageMagick) redraws the OTA schematic and layout
-pictures.
+exits non-zero while a row is missed (two are, at one crossing, listed in `signoff/pending`). `make analysis` writes
+the stage gain and power-down tables of the design notes, and `make offset-trace` the offset trace of the OTA
+schematic there (the mismatch run on the schematic and on it split into one device a finger, and the offset for each
+multi-finger device made 2 nm longer). `make predict` writes `build/predict/report.md`, the stage-equation
+predictions of `model/predict.py` against the OTA schematic at typical with a 15 % goal, and the input pair's share
+of the 5 MHz third harmonic at every corner. `make flow` runs the controller through the stock flow alone, as the
+flow bench does. `python3 tools/plots.py` (with matplotlib) redraws the closed-loop, step, wake-up and loop plots in
+`doc/plots` from the run folders that `signoff run` leaves, and `make pictures` (which installs rsvg-convert and
+ImageMagick where they are missing) redraws the OTA schematic and layout pictures.
 
 ## Files
 
