@@ -175,75 +175,177 @@ Phase margin left for the gain gates
    signoff/babad.toml loop_dm --corner fast_hot`` on a copy of the bench with the two capacitors added). The gates'
    0.05 pF therefore cost 1.9 deg and leave 4.7 deg above the 60 deg limit on the drawn core.
 
+Open-loop gain over the input common mode
+   The gain repair left 60.1 dB at slow_hot_lowrc with the OTA input at 0.72 V, where gain four will put it, and
+   57.6 dB at ff, 1.08 V, 125 C (bcs). Each candidate below was read on the schematics with ``loop_dm`` at full
+   scale at slow_hot_lowrc, fast_hot and that crossing, each with the OTA input at 0.675, 0.70 and 0.72 V (source
+   common mode 0.7125, 0.75 and 0.78 V), with ``loop_cm`` at fast_hot, the output common-mode error of the step
+   bench's operating points at the five corners and at the crossing, the wake bench at slow_cold and the supply
+   bench at fast_hot. The runs were ``signoff sim`` of those benches with ``--schematic`` on netlist copies under
+   build/ (2026-12-25), which are not kept. Gains are in dB. The common-mode error is the worst of zero and full
+   scale at the five corners, and zero and full scale at the crossing.
+
+   ========= ============== ============== ============== ====== ======== ============ ======== ========
+   attempt   slow_hot_lowrc fast_hot       crossing       cm     cm error cm error at  wake-up  power-
+             0.675/0.70/    0.675/0.70/    0.675/0.70/    margin five     the          slow_    down
+             0.72 V         0.72 V         0.72 V         deg    corners  crossing mV  cold ns  uA
+   ========= ============== ============== ============== ====== ======== ============ ======== ========
+   before    62.0/61.1/60.1 62.2/62.1/61.9 58.6/57.6/56.4 64.4   7.8      -7.0/14.1    67.3     1.80
+   1         62.9/62.0/61.1 61.7/61.5/61.3 58.5/57.5/56.5 65.0   10.1     -3.1/19.4    67.5     2.35
+   2         62.7/62.0/61.2 61.7/61.5/61.4 58.6/57.7/56.9 65.0   12.5     -1.4/21.8    65.7     2.35
+   3a        62.0/60.7/59.3 63.3/63.1/62.9 57.6/55.8/54.0 77.1   28.0     18.0/48.2    185      1.81
+   3b        62.3/60.8/59.2 64.1/63.8/63.6 57.3/55.2/53.1 78.7   34.4     26.2/59.6    406      1.81
+   3c        61.2/59.1/56.9 64.4/64.1/63.9 53.4/50.2/47.3 77.3   55.3     51.1/94.0    529      1.81
+   4a        62.6/62.1/61.5 61.8/61.7/61.6 59.3/58.6/57.9 64.3   33.9     -30.1/-15.4  66.9     1.80
+   4b        61.9/60.9/59.9 62.3/62.1/62.0 58.1/56.8/55.5 64.8   11.8     2.9/26.5     67.5     1.79
+   4c        62.2/61.3/60.4 62.2/62.0/61.9 58.5/57.4/56.3 65.0   10.8     -3.7/17.4    67.3     1.79
+   5         57.0/53.5/50.4 59.9/59.8/59.6 55.1/53.5/51.8 64.5   72.9     -2.5/39.3    66.7     1.80
+   6a        62.1/61.2/60.3 61.5/61.3/61.2 58.3/57.3/56.2 64.6   9.2      -4.3/17.8    68.7     1.65
+   6b, kept  62.5/61.7/60.8 61.5/61.4/61.2 58.5/57.5/56.5 64.8   8.1      -5.7/16.1    70.3     1.72
+   6c        62.6/61.8/60.9 61.6/61.4/61.3 58.4/57.5/56.4 64.9   9.8      -3.5/18.9    not run  1.88
+   6d        62.7/61.9/61.0 61.6/61.5/61.3 58.5/57.5/56.4 64.9   9.9      -3.3/19.1    not run  2.03
+   ========= ============== ============== ============== ====== ======== ============ ======== ========
+
+   #. The second stage at 700 um instead of 500 um. It gains 1 dB at the slow hot corners and loses 0.6 dB at
+      fast_hot, where its lower VSG takes room from the load, and leaves the crossing as it was. Without a switch
+      its off-current takes the power-down current to 2.35 uA.
+   #. As 1, with the cascode gate at 3/4 of vdd instead of 5/7. The pair at the crossing leaves triode (from -6 to
+      +24 mV above saturation at full scale) and the gain moves by 0.2 dB, so the pair's room is not what limits
+      there.
+   #. A split load: a fixed part of the first-stage load at L = 2 or 3 um, whose gate is a PMOS diode fed by a
+      replica of the pair and tail at 1/16.5 scale on the OTA inputs (so no current enters the tail node), and a
+      short part under CMFB control. The fixed share is 0.5 at L = 2 um (3a), 0.6 at 3 um (3b) and 0.7 at 3 um
+      (3c). The first stage gains up to 2 dB at fast_hot and the common-mode margin rises to 77 to 79 deg. But the
+      CMFB keeps only the short part's transconductance, so the replica's ratio error and the full-scale shift
+      reach the outputs several times larger, 28 to 55 mV of common-mode error, which takes the high output's room
+      and the gain with it. The fixed part's gate (up to 2.6 pF) is lifted by the replica's 14 uA at slow_cold, so
+      the wake-up takes 185 to 529 ns. The second stable state of the review's sixth finding did not appear, but
+      the route was left for the error and the wake-up.
+   #. The DDA tail cascodes three and five times wider, since at ff and 125 C they sit 53 to 124 mV inside triode
+      at full scale, where tail B carried 1.7 % less than tail A. With the tails left at 43.7 um (4a, three times
+      wider) the output common mode moved 25 mV low and the gain rose. Once the tails were retrimmed to 42.0 um (4b
+      three times, 4c five times wider) the zero-to-full-scale spread was back (15 to 24 mV at the crossing), so
+      the spread does not come from the DDA, and in 4a only the lower output common mode helped.
+   #. The OTA tail mirror and the DDA tails at L = 1 um, to follow the input common mode less. The mirror ratio to
+      the bias cell's L = 0.5 um reference breaks over corners, and the common-mode error reached 73 mV.
+   #. The second stage at 700 um behind a short PMOS source switch on each side (MS11 and MS12, gate pd), which is
+      off in power-down and stacked on M11 there, so that the two together leak less than M11 alone. The switches
+      were 200 um (6a), 400 um (6b), 600 um (6c) and 1000 um (6d); 900 um of second stage behind 600 um switches
+      gave 2.17 uA and 60.6 dB at fast_hot and 0.72 V. 6b, with the DDA tails retrimmed from 43.7 to 43.8 um, is
+      kept. Its switch drops 1.8 to 4.5 mV at full current, the worst gain at 0.72 V rises from 60.1 to 60.8 dB,
+      and the power-down current falls from 1.80 to 1.72 uA.
+
+   The crossing is not mended. What limits it is the full-scale shift of the output common mode, from -5.7 mV at
+   zero input to +16.1 mV at full scale on the kept design. At the high output M11 is near triode, so its gate
+   must fall further, the first-stage common mode falls with it, and the loads, with 51 to 57 uS of conductance at
+   ff and 125 C, pass more current. The CMFB answers with a higher output common mode, which takes the same room
+   from M11 (33 mV above saturation). Every change that lowers the loads' conductance either loads vcmfb (the load
+   at L = 2 um took the common-mode margin to 32.9 deg) or takes authority from the CMFB (attempt 3). The line
+   stays in ``signoff/pending`` with the kept design's 57.5 dB.
+
+   The output common mode also follows the source common mode, by about 0.29 mV per mV at slow_hot_lowrc. At zero
+   input it is -18.5, -7.3 and +0.9 mV at source common modes of 0.7125, 0.75 and 0.78 V before the repair, and
+   within 2 mV of that on the kept design. The OTA tail's current moves with its drain, which follows the OTA
+   input, while the DDA tails' drains follow vocm alone. At gain one that uses most of the 10 mV of the project's
+   common-mode rows, which the programmable gain must meet.
+
+   A smaller Miller capacitor (2.8 pF instead of 3.0 pF, which makes up for the wider M11's gate-drain
+   capacitance) gave 2.0 dB more third-harmonic rejection at 5 MHz and slow_cold (68.9 against 66.9 dB), but
+   took the differential margin at fast_hot from 67.8 to 65.6 deg on the schematics. Cc stays at 3.0 pF, because
+   the gain gates will cost about 1.9 deg more.
+
 Open-loop gain, stage by stage
    The tables below are from ``make analysis`` (``signoff sim sweeps/analysis.toml stages --corner CORNER
-   --schematic``) on the schematics of the kept design. The loop stays closed and is excited by a current at the
-   feedback nodes, as in ``loop_dm``, so the totals equal that bench's a0 to 0.01 dB. Full scale is +0.25 V at the
-   pins, with the high output near 0.86 V on the plus side. Conductances are per side in uS. The rest at the output
-   is gm11 over the second-stage gain less the two device terms, which is the feedback network (Rf to the virtual
-   ground) and the CMFB sense dividers.
+   --schematic --at source_cm=0.7125,0.75,0.78``, 2026-12-25) on the schematics of the kept design. The loop stays
+   closed and is excited by a current at the feedback nodes, as in ``loop_dm``, so the totals equal that bench's
+   a0 to 0.01 dB. Full scale is +0.25 V at the pins, with the high output near 0.85 V on the plus side.
+   Conductances are per side in uS. The rest at the output is gm11 over the second-stage gain less the two device
+   terms, which is the feedback network (Rf to the virtual ground) and the CMFB sense dividers. The first two
+   tables have the OTA input at 0.70 V.
 
-   ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
-   corner, input    first   second  total   load M7+M9  pair M1, M3  M11       sink    rest    gm11
-                    dB      dB      dB      uS          uS           uS        uS      uS      mS
-   ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
-   typical, zero    39.9    28.0    67.9    19.3        13.1         60        30      175     6.64
-   typical, full    39.9    27.3    67.3    18.7        13.3         113       22      147     6.58
-   slow_hot, zero   37.3    27.2    64.6    19.3        19.4         67        35      157     5.94
-   slow_hot, full   37.2    25.1    62.3    18.4        20.1         208       26      92      5.87
-   slow_hot_lowrc,  37.2    26.7    63.9    22.5        22.5         82        42      191     6.78
-   zero
-   slow_hot_lowrc,  37.0    24.1    61.1    21.4        23.8         284       30      102     6.69
-   full
-   fast_hot, zero   34.7    28.3    63.0    49.7        19.7         65        44      191     7.77
-   fast_hot, full   34.7    27.4    62.1    46.1        19.9         108       33      189     7.73
-   ff, 1.08 V,      33.7    27.3    60.9    46.4        26.8         92        43      191     7.51
-   125 C, zero
-   ff, 1.08 V,      33.5    24.1    57.6    42.1        28.6         341       32      90      7.41
-   125 C, full
-   ================ ======= ======= ======= =========== ============ ========= ======= ======= =======
+   ======================= ======== ========= ======== ======= ======= ====== ======= ======= =======
+   case                    first dB second dB total dB load uS pair uS M11 uS sink uS rest uS gm11 mS
+   ======================= ======== ========= ======== ======= ======= ====== ======= ======= =======
+   typical, zero           39.7     28.6      68.3     20.4    12.9    59     30      184     7.38
+   typical, full           39.7     28.0      67.7     19.8    13.0    110    22      158     7.31
+   slow_cold, zero         42.3     28.2      70.6     12.7    7.8     55     18      169     6.25
+   slow_cold, full         42.3     27.2      69.6     12.4    7.8     131    13      122     6.13
+   slow_hot, zero          37.1     27.8      64.9     21.1    18.7    65     35      168     6.56
+   slow_hot, full          37.0     25.9      62.9     20.1    19.2    195    26      109     6.49
+   slow_hot_lowrc, zero    37.0     27.2      64.2     24.7    21.5    81     42      206     7.53
+   slow_hot_lowrc, full    36.8     25.0      61.7     23.4    22.4    264    30      126     7.44
+   fast_hot, zero          33.4     28.9      62.3     61.7    19.3    65     44      201     8.64
+   fast_hot, full          33.3     28.1      61.4     56.6    19.5    106    33      200     8.59
+   ff, 1.08 V, 125 C, zero 32.6     27.9      60.5     56.8    25.8    90     43      202     8.34
+   ff, 1.08 V, 125 C, full 32.5     25.1      57.5     51.1    27.1    319    32      110     8.24
+   ======================= ======== ========= ======== ======= ======= ====== ======= ======= =======
 
-   The devices of the plus side at full scale (vds less the model's vdss, gm and gds):
+   The devices of the plus side at full scale (vds less the model's vdss, and gds):
 
-   ================ =============== =============== =============== =============== ===============
-   corner           M1 pair         M3 cascode      M7 load         M11 second      M17 sink
-   ================ =============== =============== =============== =============== ===============
-   typical          130 mV, 3.48    126 mV, 3.48    250 mV, 1.69    215 mV, 7.07    39 mV, 7.29
-                    mS, 329 uS      mS, 175 uS      mS, 18.7 uS     mS, 113 uS      mS, 461 uS
-   slow_hot         30 mV, 3.21     40 mV, 2.79     200 mV, 1.48    48 mV, 6.19     38 mV, 6.14
-                    mS, 409 uS      mS, 183 uS      mS, 18.4 uS     mS, 209 uS      mS, 460 uS
-   slow_hot_lowrc   22 mV, 3.68     34 mV, 3.17     203 mV, 1.64    37 mV, 7.02     33 mV, 7.00
-                    mS, 479 uS      mS, 210 uS      mS, 21.4 uS     mS, 284 uS      mS, 539 uS
-   fast_hot         145 mV, 4.20    131 mV, 3.74    97 mV, 1.88     286 mV, 8.14    58 mV, 7.89
-                    mS, 455 uS      mS, 210 uS      mS, 46.1 uS     mS, 108 uS      mS, 534 uS
-   ff, 1.08 V,      -6 mV, 4.05     44 mV, 3.63     104 mV, 1.84    28 mV, 7.72     51 mV, 7.69
-   125 C            mS, 617 uS      mS, 226 uS      mS, 42.1 uS     mS, 341 uS      mS, 531 uS
-   ================ =============== =============== =============== =============== ===============
+   ================= ============== ============== ============== ============== ==============
+   corner            M1 pair        M3 cascode     M7 load        M11 second     M17 sink
+   ================= ============== ============== ============== ============== ==============
+   typical           131 mV, 329 uS 142 mV, 172 uS 232 mV, 20 uS  221 mV, 110 uS 39 mV, 461 uS
+   slow_cold         98 mV, 220 uS  130 mV, 131 uS 344 mV, 12 uS  132 mV, 131 uS 24 mV, 366 uS
+   slow_hot          31 mV, 407 uS  61 mV, 175 uS  179 mV, 20 uS  54 mV, 195 uS  38 mV, 460 uS
+   slow_hot_lowrc    23 mV, 478 uS  56 mV, 198 uS  181 mV, 23 uS  43 mV, 264 uS  33 mV, 539 uS
+   fast_hot          146 mV, 455 uS 155 mV, 205 uS 73 mV, 57 uS   292 mV, 106 uS 58 mV, 534 uS
+   ff, 1.08 V, 125 C -6 mV, 616 uS  67 mV, 214 uS  80 mV, 51 uS   33 mV, 319 uS  52 mV, 531 uS
+   ================= ============== ============== ============== ============== ==============
+
+   The room of the first stage at full scale, on the plus side, at the three input levels. The pair and cascode
+   room is the drain-source voltage of M1 and M3 together less both saturation voltages, the load room is VSG11
+   less the saturation voltage of the load M7, and the switch column is the drop across MS11.
+
+   ================= ======= ================ ======== ============ ========= ========== ==========
+   corner            input V pair, cascode mV VSG11 mV load room mV switch mV a0 zero dB a0 full dB
+   ================= ======= ================ ======== ============ ========= ========== ==========
+   typical           0.675   297              421      231          2.2       68.5       67.9
+   typical           0.70    274              421      230          2.2       68.3       67.7
+   typical           0.72    255              420      229          2.2       68.2       67.5
+   slow_cold         0.675   253              481      343          1.8       70.8       69.9
+   slow_cold         0.70    228              481      342          1.8       70.6       69.6
+   slow_cold         0.72    208              481      341          1.8       70.4       69.3
+   slow_hot          0.675   116              414      176          3.7       65.2       63.5
+   slow_hot          0.70    92               414      175          3.7       64.9       62.9
+   slow_hot          0.72    74               414      174          3.7       64.5       62.2
+   slow_hot_lowrc    0.675   103              429      178          4.5       64.6       62.5
+   slow_hot_lowrc    0.70    79               429      176          4.5       64.2       61.7
+   slow_hot_lowrc    0.72    59               429      175          4.4       63.7       60.8
+   fast_hot          0.675   324              335      72           2.8       62.6       61.5
+   fast_hot          0.70    300              335      70           2.8       62.3       61.4
+   fast_hot          0.72    282              335      69           2.8       62.1       61.2
+   ff, 1.08 V, 125 C 0.675   85               337      78           3.3       61.0       58.5
+   ff, 1.08 V, 125 C 0.70    62               338      77           3.3       60.5       57.5
+   ff, 1.08 V, 125 C 0.72    43               338      76           3.3       60.1       56.5
+   ================= ======= ================ ======== ============ ========= ========== ==========
 
    What limits each stage now:
 
-   * Second stage at 1.08 V and 125 C: the high output leaves M11 28 to 48 mV above its saturation voltage, and its
-     conductance rises three to four times from zero to full scale. It is still the largest single loss at
-     slow_hot_lowrc and at the ff, 1.08 V, 125 C crossing.
-   * First stage at ss and 125 C: the pair and its cascode, 22 to 40 mV above saturation, so the pair side (20 to
-     24 uS) equals the load.
-   * First stage at ff: the load. At fast_hot M7 has 97 mV of room and the load takes 46 to 50 uS against 20 uS of
-     the pair side, because the wider second stage runs at a lower VSG, which is the load's room.
+   * Second stage at 1.08 V and 125 C: the high output leaves M11 33 to 54 mV above its saturation voltage, and its
+     conductance rises three times from zero to full scale. It is still the largest single loss at slow_hot_lowrc
+     and at the ff, 1.08 V, 125 C crossing.
+   * First stage at ss and 125 C: the pair and its cascode, 59 to 116 mV together and less at the higher input, so
+     the pair side (19 to 22 uS) equals the load.
+   * First stage at ff: the load. At fast_hot M7 keeps 70 mV and takes 57 to 62 uS against 19 uS of the pair side,
+     because the wider second stage runs at a lower VSG, which is the load's room.
 
 Power-down current, branch by branch
-   From ``make analysis`` (``signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic``) on the
-   same schematics. The macro is active for 1 us and then held in power-down for 10 us with pd at vdd (1.32 V) and
-   for 10 us with pd at 1.08 V. Each device that meets vdd is read at the end of both holds. The stacked switches'
-   middle nodes take several microseconds to settle, so a 1.5 us hold read the cascode path at a quarter of its
-   final value. The two holds differ by at most 10 nA in any branch (the keeper M2 of the pd level restorer). The
-   total from vdd is 1.795 uA.
+   From ``make analysis`` (``signoff sim sweeps/analysis.toml power_down --corner fast_hot --schematic``,
+   2026-12-25) on the same schematics. The macro is active for 1 us and then held in power-down for 10 us with pd
+   at vdd (1.32 V) and for 10 us with pd at 1.08 V. Each device that meets vdd is read at the end of both holds.
+   The stacked switches' middle nodes take several microseconds to settle, so a 1.5 us hold read the cascode path
+   at a quarter of its final value. The two holds differ by at most 10 nA in any branch (the keeper M2 of the pd
+   level restorer). The total from vdd is 1.724 uA, and 35 nA enters at each input pin.
 
    ======================================== ============ =============================================
    branch                                   current nA   set by
    ======================================== ============ =============================================
-   second stage M11 + M12, into the outputs 1313         M11 and M12 themselves (500/0.4, gate at vdd);
-                                                         the outputs float and pass it on through Rf
-                                                         and Rin to the input pins and the sinks
+   second stage MS11 + MS12, into the       1208         the source switches stacked on M11 and M12
+   outputs                                               (400/0.13 on 700/0.4); source_p settles 15 mV
+                                                         below vdd. The outputs float and pass it on
+                                                         through Rf and Rin to the input pins and the
+                                                         sinks
    vcmfb pull-up MPU into the DDA pairs     112          the stacked DDA footers (36/0.13 twice), whose
                                                          middle node rises to 52 mV
    first-stage pull-ups M9 + M10            125          the cascodes M3 and M4 (240/1), with the
@@ -254,11 +356,13 @@ Power-down current, branch by branch
    bias M15, M18                            16 + 9       M15 and M18 themselves
    OTA divider switch M19, sink bias M20    15 + 15      the switches themselves
    CMFB divider switches, three             28           the switches themselves (1/0.13)
-   bias M2, M4, M6, M23, CMFB MDREF         28           each device itself
+   bias M2, M4, M6, M23, CMFB MDREF         29           each device itself
    ======================================== ============ =============================================
 
-   M11 and M12 are now three quarters of the current. Each added um of second-stage width costs 1.31 nA at
-   L = 0.4 um, and the 0.1 uA left to the 1.9 uA goal is worth about 40 um per side.
+   The second stage is still seven tenths of the current. Its 1400 um pass 0.86 nA/um behind the switches,
+   against 1.31 nA/um for the 500 um without them, so the stack cuts the off-current per um by a third. The
+   0.18 uA left to the 1.9 uA goal is for the three select level restorers of the programmable gain (about
+   0.1 uA).
 
 Crossings on the drawn core (open)
    The benches of ``make crossings`` were run on the kept design with the drawn OTA core extracted (the other

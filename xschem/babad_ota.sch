@@ -7,10 +7,10 @@ E {}
 T {casc divider} -960 -690 0 0 0.3 0.3 {}
 T {sink cascode bias} -680 -690 0 0 0.3 0.3 {}
 T {second stage} -90 -690 0 0 0.3 0.3 {}
-T {3 mV at 0.7 mA, off in power-down
-stacked on M11, cuts its leak 4x} -10 -616 0 1 0.2 0.2 {}
-T {3 mV at 0.7 mA, off in power-down
-stacked on M12, cuts its leak 4x} 1790 -616 0 0 0.2 0.2 {}
+T {4.5 mV at most, off in power-down
+stacked on M11, leaks a third less} -10 -616 0 1 0.2 0.2 {}
+T {4.5 mV at most, off in power-down
+stacked on M12, leaks a third less} 1790 -616 0 0 0.2 0.2 {}
 T {first stage} 790 -690 0 0 0.3 0.3 {}
 T {second stage} 1670 -690 0 0 0.3 0.3 {}
 T {short, off in power-down} -975 -548 0 1 0.2 0.2 {}
