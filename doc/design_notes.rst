@@ -742,6 +742,12 @@ Distortion read at the simulator's own accuracy
    below the fundamental at 1 MHz and 83.3537 and 83.3533 dB at 5 MHz, a move of less than 0.001 dB against the
    1 dB that the target allows (OTA core extracted, 14 min 16 s for both runs).
 
+   At reltol 1e-5 the operating point of the wider second stage failed at slow_cold by gmin stepping, source
+   stepping and the transient method alike (a netlist copy with unscaled junction areas), while it converged at
+   reltol 1e-4. The bench now sets ``rshunt`` to 1 TOhm, a conductance from every node to ground, which carries it
+   through. With and without it the schematics gave the same third harmonic to 0.01 dB at typical, slow_cold and
+   slow_hot_lowrc (``signoff sim signoff/babad.toml distortion --schematic``, 2026-12-25).
+
    The sine starts from the operating point at phase zero, so the loops first see a step in slope. The table gives
    the third harmonic read over one period that starts later and later in a record of 2.5 us before the window at
    typical and 1.5 us at slow_cold (``signoff sim signoff/babad.toml distortion --corner typical --at
