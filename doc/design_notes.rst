@@ -745,7 +745,7 @@ Distortion read at the simulator's own accuracy
    At reltol 1e-5 the operating point of the wider second stage failed at slow_cold by gmin stepping, source
    stepping and the transient method alike (a netlist copy with unscaled junction areas), while it converged at
    reltol 1e-4. The bench now sets ``rshunt`` to 1 TOhm, a conductance from every node to ground, which carries it
-   through. With and without it the schematics gave the same third harmonic to 0.01 dB at typical, slow_cold and
+   through. With and without it the schematics gave the same third harmonic to 0.01 dB at slow_cold and
    slow_hot_lowrc (``signoff sim signoff/babad.toml distortion --schematic``, 2026-12-25).
 
    The sine starts from the operating point at phase zero, so the loops first see a step in slope. The table gives
