@@ -82,6 +82,19 @@ proc strap {x0 x1 edges} { rect m2 $x0 [lindex $edges 0] $x1 [lindex $edges 1] }
 
 proc strap_vias {x fingers length chosen edges} { stripe_vias $x $fingers $length $chosen [lindex $edges 2] [lindex $edges 3] }
 
+# a via column over the height of a strap band, two or three cuts wide
+proc band_via {level x edges {half_width 0.31}} {
+    rect via$level [expr {$x - $half_width}] [lindex $edges 2] [expr {$x + $half_width}] [lindex $edges 3]
+}
+
+# cut arrays from a metal2 strap band up to metal5 over its whole length
+proc band_stack {x0 x1 edges} {
+    foreach level {2 3 4} {
+        rect m[expr {$level + 1}] $x0 [lindex $edges 0] $x1 [lindex $edges 1]
+        rect via$level [expr {$x0 + 0.05}] [lindex $edges 2] [expr {$x1 - 0.05}] [lindex $edges 3]
+    }
+}
+
 # tie rail 1 um high centred on y (kind p: substrate, n: well)
 proc tie {kind x0 x1 y} {
     rect ${kind}sd $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
@@ -103,7 +116,8 @@ proc place {cell x y {orient {}}} {
 }
 
 device load sg13_lv_pmos {w 5 l 1 nf 24}
-device output sg13_lv_pmos {w 5 l 0.4 nf 50}
+device output sg13_lv_pmos {w 5 l 0.4 nf 70}
+device source_switch sg13_lv_pmos {w 5 l 0.13 nf 80}
 device reset sg13_lv_pmos {w 2 l 0.13 nf 1}
 device bias_switch sg13_lv_pmos {w 5 l 0.13 nf 2}
 device bias_source sg13_lv_pmos {w 5 l 0.5 nf 4}
@@ -126,6 +140,7 @@ cellname create babad_ota
 load babad_ota
 
 # floorplan: rows from the top, the two halves mirrored about x = 0
+set switch_row 7.5
 set load_rows {0.0 -7.5}
 set upper_row [lindex $load_rows 0]
 set lower_row [lindex $load_rows 1]
@@ -135,12 +150,15 @@ set sink_row [lindex $cascode_rows 1]
 set pair_row -45.5
 set tail_row -53.0
 set bias_row -60.5
-set output_x 64.0
+set output_x 71.8
 set output_gate 46.0
+set sink_cascode_x 64.0
+set edge 101.6
 set side 50.0
 set capacitor_y -54.1
 set nulling_x 29.0
 set nulling_y [expr {[lindex $cascode_rows 2] + 1.11}]
+set source_risers {52.2 55.8 59.4 64.25 69.0 72.6 76.2 79.8 83.4 87.0 90.6}
 set pair_riser 11.0
 set pin_riser 10.0
 set switch_x 14.0
@@ -152,13 +170,13 @@ set lane_sink 23.4
 set lane_divider 24.7
 set lane_pd 26.0
 set sink_casc_bus -13.5
-set vdd_rails [list [expr {$upper_row - 3.7}] [expr {$lower_row - 3.7}]]
+set vdd_rails [list [expr {$switch_row - 3.7}] [expr {$upper_row - 3.7}] [expr {$lower_row - 3.7}]]
 set vss_rail [expr {$sink_row - 3.7}]
 set tail_rail [expr {$tail_row - 3.7}]
 
 # well and tie rails
-rect nwell -86 -12.1 86 3.2
-foreach y $vdd_rails { tie n -85.5 85.5 $y }
+rect nwell [expr {-$edge}] -12.1 $edge [expr {$switch_row + 3.2}]
+foreach y $vdd_rails { tie n [expr {0.5 - $edge}] [expr {$edge - 0.5}] $y }
 tie p -71.5 71.5 [expr {$sink_cascode_row - 3.7}]
 tie p -71.5 71.5 $vss_rail
 foreach y [list [lindex $cascode_rows 2] [lindex $cascode_rows 3] $pair_row $tail_row $bias_row] {
@@ -172,16 +190,21 @@ foreach sign {-1 1} {
     rect m1 [expr {$sign * 18.0}] -80.5 [expr {$sign * 18.8}] [expr {$pair_row - 3.2}]
 }
 
-# supply on metal5: two vdd rails over the well ties, vss over the sink row's ties with spines to the tail row
+# supply on metal5: vdd rails over the lower well ties, a sheet from the upper tie over the switch row and spines
+# between them, and vss over the sink row's ties with spines to the tail row
+set vdd_sheet [list [expr {[lindex $vdd_rails 0] - 0.8}] [expr {$switch_row + 2.22}]]
+foreach y [lrange $vdd_rails 1 2] {
+    rect m5 [expr {0.5 - $edge}] [expr {$y - 0.8}] [expr {$edge - 0.5}] [expr {$y + 0.8}]
+}
+rect m5 [expr {0.5 - $edge}] [lindex $vdd_sheet 0] [expr {$edge - 0.5}] [lindex $vdd_sheet 1]
 foreach y $vdd_rails {
-    rect m5 -85.5 [expr {$y - 0.8}] 85.5 [expr {$y + 0.8}]
-    foreach x {2.0 6.0 14.0 48.5 52.0 55.5 59.0 64.25 70.0 74.0 78.0 82.0} {
+    foreach x {2.0 6.0 14.0} {
         stack $x $y
         stack [expr {-$x}] $y
     }
 }
-foreach x {-84.7 0 84.7} {
-    rect m5 [expr {$x - 0.8}] [lindex $vdd_rails 1] [expr {$x + 0.8}] [lindex $vdd_rails 0]
+foreach x [list [expr {1.3 - $edge}] 0 [expr {$edge - 1.3}]] {
+    rect m5 [expr {$x - 0.8}] [lindex $vdd_rails 2] [expr {$x + 0.8}] [lindex $vdd_sheet 0]
 }
 rect m5 -70.0 [expr {$vss_rail - 0.8}] 70.0 [expr {$vss_rail + 0.8}]
 rect m5 -15.5 [expr {$tail_rail - 0.5}] 15.5 [expr {$tail_rail + 0.5}]
@@ -197,6 +220,9 @@ foreach sign {-1 1} {
         stack [expr {$sign * $x}] $tail_rail
     }
 }
+
+# TopMetal1 over the vdd sheet, because the sheet alone would drop about 0.6 mV from the axis to each switch
+rect m6 [expr {0.5 - $edge}] [lindex $vdd_sheet 0] [expr {$edge - 0.5}] [expr {$switch_row + 2.6}]
 
 # first-stage loads M7/M8, ABBA in the upper row and BAAB in the lower one; first_p takes the top band of
 # the upper row and the bottom band of the lower one, so each output sits beside the vcmfb bar once
@@ -239,20 +265,48 @@ foreach sign {-1 1} {
     via 2 [expr {$sign * $lane_pdb}] [expr {$lower_row + 1.125}] 0.2 0.145
 }
 
-# second stage M11/M12, each in two rows of 50 fingers
+# second stage M11/M12, each in two rows of 70 fingers, the output on the top band and the source on the bottom one
 foreach sign {-1 1} {
     set x [expr {$sign * $output_x}]
     foreach y $load_rows {
         place output $x $y
-        gate_bar $x 50 0.4 $y
-        strap [expr {$x - 19.63}] [expr {$x + 19.63}] [band top $y]
-        strap_vias $x 50 0.4 [indices 1 49] [band top $y]
-        to_rail $x 50 0.4 [indices 0 50] [expr {$y - 2.45}] [expr {$y - 3.3}]
+        gate_bar $x 70 0.4 $y
+        strap [expr {$x - 27.43}] [expr {$x + 27.43}] [band top $y]
+        strap [expr {$x - 27.43}] [expr {$x + 27.43}] [band bottom $y]
+        strap_vias $x 70 0.4 [indices 1 69] [band top $y]
+        strap_vias $x 70 0.4 [indices 0 70] [band bottom $y]
         via 2 [expr {$sign * $output_gate}] [expr {$y + 2.625}] 0.2 0.145
     }
     rect m3 [expr {$sign * $output_gate - 0.2}] [expr {$lower_row + 2.48}] [expr {$sign * $output_gate + 0.2}] [expr {$upper_row + 2.77}]
     rect m2 [expr {min($x, $sign * ($lane_first - 0.2))}] [expr {$upper_row + 2.48}] [expr {max($x, $sign * ($lane_first - 0.2))}] [expr {$upper_row + 2.77}]
     via 2 [expr {$sign * $lane_first}] [expr {$upper_row + 2.625}] 0.2 0.145
+}
+
+# source switches MS11/MS12 over the second stage: vdd on the top band up to the sheet and through TopVia1,
+# source_p or source_n on the bottom band down to both rows of M11 or M12
+foreach sign {-1 1} {
+    set x [expr {$sign * $output_x}]
+    place source_switch $x $switch_row
+    strap [expr {$x - 20.53}] [expr {$x + 20.53}] [band top $switch_row]
+    strap [expr {$x - 20.53}] [expr {$x + 20.53}] [band bottom $switch_row]
+    strap_vias $x 80 0.13 [indices 0 80] [band top $switch_row]
+    strap_vias $x 80 0.13 [indices 1 79] [band bottom $switch_row]
+    band_stack [expr {$x - 20.53}] [expr {$x + 20.53}] [band top $switch_row]
+    rect via5 [expr {$x - 20.4}] [expr {[band_middle top $switch_row] - 0.75}] [expr {$x + 20.4}] [expr {[band_middle top $switch_row] + 0.75}]
+    foreach offset $source_risers {
+        set riser [expr {$sign * $offset}]
+        rect m3 [expr {$riser - 0.6}] [expr {$lower_row - 2.47}] [expr {$riser + 0.6}] [expr {$switch_row - 0.4}]
+        foreach y [list $switch_row $upper_row $lower_row] {
+            band_via 2 $riser [band bottom $y] 0.515
+        }
+    }
+}
+
+# pd along the switch gates, and up to them on both sides of the axis so that first_p and first_n cross it alike
+rect m2 [expr {-$output_x - 20.4}] [expr {$switch_row + 2.48}] [expr {$output_x + 20.4}] [expr {$switch_row + 2.77}]
+foreach sign {-1 1} {
+    rect m3 [expr {$sign * $lane_pd - 0.2}] [expr {$lower_row + 2.625}] [expr {$sign * $lane_pd + 0.2}] [expr {$switch_row + 2.625}]
+    via 2 [expr {$sign * $lane_pd}] [expr {$switch_row + 2.625}] 0.2 0.145
 }
 
 # sink bias M19 to M21, right of the loads; divider_top runs down lane_divider
@@ -414,7 +468,7 @@ foreach sign {-1 1} {
 
 # output sinks M13 and M17, M14 and M18 mirrored
 foreach sign {-1 1} {
-    set cascode_x [expr {$sign * $output_x}]
+    set cascode_x [expr {$sign * $sink_cascode_x}]
     set sink_x [expr {$sign * $side}]
     place sink_cascode $cascode_x $sink_cascode_row
     place sink $sink_x $sink_row
@@ -444,9 +498,10 @@ foreach sign {-1 1} {
 
     # output straps from both output rows and the sink cascode down to the Miller plate
     foreach x [list [expr {$sign * 66.5}] [expr {$sign * 62.0}]] {
-        foreach y [list $upper_row $lower_row $sink_cascode_row] {
-            via_block 2 $x [band_middle top $y]
+        foreach y $load_rows {
+            band_via 2 $x [band top $y]
         }
+        via_block 2 $x [band_middle top $sink_cascode_row]
         rect m3 [expr {$x - 0.4}] -32.66 [expr {$x + 0.4}] [expr {$upper_row + 2.22}]
         via_block 3 $x -32.3
         via_block 4 $x -32.3
@@ -543,7 +598,7 @@ rect m3 16.04 -71.2 16.44 -62.7
 via 2 16.24 -71.0 0.15 0.2
 
 # ports
-label_port vdd m5 0 [lindex $vdd_rails 0]
+label_port vdd m6 0 $switch_row
 label_port vss m5 0 $vss_rail
 label_port vip m3 [expr {-$pin_riser}] [expr {$pair_row + 3.2}]
 label_port vin m3 $pin_riser [expr {$pair_row + 3.2}]

@@ -63,6 +63,14 @@ def test_diffusion_mismatch_fails(tmp_path):
     assert not row["pass"]
 
 
+def test_default_pairs_hold_the_switch_nodes(tmp_path):
+    nets = [net for pair in pairs.PAIRS for net in pair]
+    body = "".join(f"C{index} {net} 0 {'12f' if net == 'source_n' else '10f'}\n" for index, net in enumerate(nets))
+    rows = {row["pair"]: row for row in pairs.compare(netlist(tmp_path, body))}
+    assert not rows["source_p/source_n"]["pass"]
+    assert all(row["pass"] for name, row in rows.items() if name != "source_p/source_n")
+
+
 def test_missing_net(tmp_path):
     with pytest.raises(pairs.NetlistError, match="net b"):
         pairs.compare(netlist(tmp_path, "C0 a 0 10f\n"), [("a", "b")])

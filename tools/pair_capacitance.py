@@ -5,7 +5,8 @@ import re
 import sys
 from collections import defaultdict
 
-PAIRS = [("first_p", "first_n"), ("zero_p", "zero_n"), ("vop", "von"), ("pair_p", "pair_n"), ("vip", "vin")]
+PAIRS = [("first_p", "first_n"), ("zero_p", "zero_n"), ("vop", "von"), ("source_p", "source_n"), ("pair_p", "pair_n"),
+         ("vip", "vin")]
 TOLERANCE_PCT = 2.0
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([afpnum]?)$", re.IGNORECASE)
@@ -104,7 +105,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_PCT, help="percent")
-    parser.add_argument("--pair", action="append", metavar="FIRST/SECOND", help="default: the OTA's five pairs")
+    parser.add_argument("--pair", action="append", metavar="FIRST/SECOND", help="default: the OTA's six pairs")
     args = parser.parse_args()
     chosen = PAIRS
     if args.pair:
