@@ -679,7 +679,7 @@ Area
      - area
      - source
    * - babad_ota, drawn core
-     - 14396 um2 (172.0 x 83.7 um), 1059 fF of extracted wiring
+     - 18532 um2 (203.2 x 91.2 um), 1482 fF of extracted wiring
      - Magic layout, kit DRC clean, LVS match
    * - babad_ctrl, placed and routed
      - 998 um2 of cells (68 cells) in a 100.8 x 102.1 um core, 9.7 % used; the die is 141.1 x 147.4 um with the

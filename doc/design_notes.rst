@@ -388,49 +388,67 @@ Notch at the sink diode's cut block (M2.b)
    strap. The block was moved so that its edge meets the strap's edge.
 
 Currents, cuts and matching of the drawn core
-   The core measures 172.0 x 83.7 um (14396 um2) with 1059 fF of extracted wiring. Supply and ground run on Metal5,
-   two vdd rails over the well ties joined by three spines, and one vss rail over the sink row's ties with a tail
-   rail below the pair. Each rail reaches its tie through a stack of two by two cuts at every level. The currents
-   below are the fast_hot operating point at full-scale input, the larger side, from ``signoff sim
-   sweeps/analysis.toml stages --corner fast_hot --schematic`` (M11 0.699 mA, M7 0.282 mA, M5 0.563 mA, M17
-   0.676 mA). Each strap is given the whole current of the branches that it can feed, which bounds its share. The
-   kit's DC current density is 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4.
+   The core measures 203.2 x 91.2 um (18532 um2), and its extraction in ``signoff run signoff/babad_ota.toml``
+   holds 1482 fF of wiring. The second stage takes two well rows, 70 fingers of M11 or M12 in each, and the source
+   switches MS11 and MS12 sit in a third row above, each over its own output device. Supply and ground run on
+   Metal5. vdd has a rail over each of the two lower well ties and a sheet from the upper tie over the switch row,
+   joined by three spines, with TopMetal1 over the sheet. vss has one rail over the sink row's ties and a tail rail
+   below the pair. Each rail reaches its tie through a stack of two by two cuts at every level, and each switch
+   reaches the sheet through cut arrays over the whole of its source band.
+
+   The currents below are the fast_hot operating point at full-scale input, the larger side, from ``signoff sim
+   sweeps/analysis.toml stages --corner fast_hot --schematic`` (M11 0.699 mA, which MS11 carries too, M7 0.282 mA, M5
+   0.563 mA, M17 0.676 mA). Each strap is given the whole current of the branches that it can feed, which bounds its
+   share. The kit's DC current density is 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4
+   mA a cut on Via1 to Via4 and 1.4 mA a cut on TopVia1.
 
    =================================== ========= ======= ======== ======= =======
    strap                               layer     width   current  density limit
                                                  um      mA       mA/um   mA/um
    =================================== ========= ======= ======== ======= =======
-   vdd rail (two)                      Metal5    1.6     1.84     1.15    2
-   vdd spine (three)                   Metal5    1.6     0.92     0.58    2
-   vdd jumper between the well ties    Metal1    0.8     0.63     0.79    1
-   well tie rail                       Metal1    1.0     0.63     0.63    1
+   vdd sheet over the switch row       TopMetal1 7.1     1.40     0.20    15
+   vdd sheet over the switch row       Metal5    6.72    1.40     0.21    2
+   vdd rail over a lower tie (two)     Metal5    1.6     0.58     0.36    2
+   vdd spine (three)                   Metal5    1.6     0.58     0.36    2
+   vdd jumper between the well ties    Metal1    0.8     0.30     0.38    1
+   well tie rail                       Metal1    1.0     0.30     0.30    1
+   switch band, vdd or source_p        Metal2    2.07    0.70     0.34    2
+   output row band, vop or source_p    Metal2    2.07    0.70     0.34    2
+   source riser (eleven a side)        Metal3    1.2     0.70     0.58    2
+   output riser, vop or von (two)      Metal3    0.8     0.70     0.87    2
    vss rail                            Metal5    1.6     0.96     0.60    2
    tail rail and its two spines        Metal5    1.0     0.56     0.56    2
    vss jumper between the pair ties    Metal1    0.8     0.28     0.35    1
-   output riser, vop or von (two)      Metal3    0.8     0.70     0.87    2
    sink riser, sink_p or sink_n (two)  Metal3    0.8     0.68     0.85    2
    tail riser (one a side)             Metal3    0.8     0.56     0.70    2
    first-stage lane, pair riser        Metal3    0.8     0.28     0.35    2
-   source stripe of M5, M17 or M11     Metal1    0.26    0.034    0.13    1
+   source stripe of M5, M17, M11 or    Metal1    0.26    0.034    0.13    1
+   MS11
    =================================== ========= ======= ======== ======= =======
 
-   The whole OTA current is 1.84 mA on vdd, so a rail is under the limit even where all of it passes one segment.
-   A jumper is taken to carry the lower row of the loads and one side's lower output row at once (0.28 and 0.35
-   mA), and a vss rail segment one side's sink and half the tail.
+   Both switches draw the second-stage current from the sheet, which is given the current of both sides. The lower
+   rails, the spines, the jumpers and the tie rails carry only the loads (0.563 mA, half of it in each row) and the
+   sink bias (about 0.02 mA), and a vss rail segment carries one side's sink and half the tail.
 
    Every change of layer in a current path and in the Miller branch has two by two cuts or more, counted from the
-   script and from the cut clusters of the GDS. The largest current through one block is 0.70 mA on the output
-   risers, against 1.6 mA for four cuts. The device generators contact each source and drain stripe with one
-   column of Via1 cuts (two to five cuts), which carries at most 0.034 mA.
+   script and from the cut clusters of the GDS. The largest current through one block of four is 0.70 mA on the
+   output risers, against 1.6 mA. The device generators contact each source and drain stripe with one column of
+   Via1 cuts (two to five cuts), which carries at most 0.034 mA.
 
    ============================================ ==================================================================
    path                                         cuts
    ============================================ ==================================================================
-   vdd, Metal1 to Metal5                        24 stacks on each rail, two by two at each of Via1 to Via4
+   vdd, Metal1 to Metal5                        6 stacks on each of the three well ties, two by two at each of Via1
+                                                to Via4
+   vdd into MS11 or MS12                        96 TopVia1 cuts, 425 at each of Via4, Via3 and Via2 over the source
+                                                band, 205 Via1 cuts on the 41 source stripes
+   source_p, source_n                           11 risers a side with 15 Via2 cuts (3 by 5) at the switch and at
+                                                each output row, 200 Via1 cuts on the switch's 40 drain stripes and
+                                                180 on the 36 source stripes of each output row
    vss, Metal1 to Metal5                        30 stacks on the vss rail, 6 on the cascode and pair ties, 8 on the
                                                 tail rail, two by two at each level
-   vop, von to the Miller plate                 6 blocks at Via2 (two risers on three rows), 2 at Via3, 2 at Via4
-                                                a side
+   vop, von to the Miller plate                 4 columns of 10 Via2 cuts (2 by 5) on the output rows, 2 blocks at
+                                                Via2 on the sink cascode, 2 at Via3 and 2 at Via4 a side
    sink_p, sink_n                               4 blocks at Via2 a side
    first_p, first_n                             6 blocks at Via2 a side (two load rows, four cascode rows)
    pair_p, pair_n                               5 blocks at Via2 a side
@@ -438,23 +456,39 @@ Currents, cuts and matching of the drawn core
    zero_p, zero_n (Rz to the Miller plate)      13 Via1 cuts at each resistor head, one block at each of Via2 to
                                                 Via4, 2 x 2 TopVia1 cuts of 0.42 um into the plate
    sink-cascode bias and divider                one block at each of their eight changes of layer
-   gates (no dc current)                        33 single Via2 cuts and 4 single Via3 cuts
+   gates (no dc current)                        35 single Via2 cuts and 4 single Via3 cuts
    ============================================ ==================================================================
 
+   Only capacitance is extracted, so the resistance of the switch path was estimated by hand from the kit's
+   typical sheet and cut resistances (0.088 Ohm/sq on Metal2 to Metal5, 0.018 Ohm/sq on TopMetal1, 9 Ohm a cut on
+   Via1 to Via4 and 2.2 Ohm on TopVia1). From the sheet over a switch to the sources of the lower output row the
+   drawn wiring adds about 0.36 Ohm, or 0.25 mV at 0.70 mA against the switch's own 3 mV. Of that, 0.09 mV lies
+   between the sheet and the switch's source stripes and 0.16 mV on source_p, mostly in the risers and their taps.
+   The generators' contacts and Metal1 stripes add about 0.08 mV more. A feed on the axis adds about 0.1 mV on
+   the two sheets to either switch, where Metal5 alone would give 0.6 mV.
+
    The two halves are mirrored about the axis and the input pair is drawn as ABBA BAAB ABBA BAAB with two dummies
-   at each end. ``tools/pair_capacitance.py`` sums the extracted capacitance and the drain and source area on each
-   net of a pair, and ``make matching`` fails where a pair differs by more than 2 %. On the extracted netlist of
+   at each end. pd rises to the switch gates on both sides of the axis, so that first_p and first_n cross it
+   alike. ``tools/pair_capacitance.py`` sums the extracted capacitance and the drain and source area on each net
+   of a pair, and ``make matching`` fails where a pair differs by more than 2 %. On the extracted netlist of
    ``signoff run signoff/babad_ota.toml`` (capacitance only):
 
-   ================== ============ ============ ======== ================ ======
+   ================== ============ ============ ======== ================ =======
    pair               wiring fF    wiring fF    differs  diffusion um2    differs
-   ================== ============ ============ ======== ================ ======
-   first_p, first_n   173.42       174.26       0.48 %   69.08 each       0
+   ================== ============ ============ ======== ================ =======
+   first_p, first_n   211.30       211.71       0.20 %   69.08 each       0
    zero_p, zero_n     11.46        11.55        0.82 %   none             0
-   vop, von           121.62       122.21       0.49 %   114.00 each      0
+   vop, von           175.39       175.98       0.34 %   152.00 each      0
+   source_p, source_n 201.08       201.07       0.004 %  212.00 each      0
    pair_p, pair_n     65.02        65.23        0.31 %   66.80 each       0
    vip, vin           12.82        12.81        0.09 %   none             0
-   ================== ============ ============ ======== ================ ======
+   ================== ============ ============ ======== ================ =======
+
+   first_p and first_n carry 38 fF more than on the core with the 500 um second stage, and 24 fF of each now couples
+   to source_p or source_n, whose stripes and band lie beside and over the gates of M11 or M12. The same run gives
+   55.1 MHz of closed-loop bandwidth at slow_cold on the extracted core and catches the broken input-pair strap by
+   LVS. The missing nulling resistor, patched into a scratch copy and run with ``signoff sim signoff/babad.toml
+   loop_dm --corner fast_hot`` on its extracted core, takes the differential margin from 66.0 to 50.8 deg.
 
 Schematics
 ----------

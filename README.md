@@ -27,7 +27,7 @@ enable, drives `pd` from a register, and raises `ready` exactly `wake_cycles` cl
 after `pd` falls. A Verilog-A model of the driver, compiled by OpenVAF, is fitted to the transistor blocks at each
 corner.
 
-The OTA core is drawn (`layout/babad_ota.tcl`, 172 x 84 um, 14396 um2) and every row of the driver runs on its
+The OTA core is drawn (`layout/babad_ota.tcl`, 203 x 91 um, 18532 um2) and every row of the driver runs on its
 extracted netlist. The CMFB, the bias generator and the feedback network are xschem schematics.
 
 ## What sets it apart
