@@ -388,13 +388,13 @@ Notch at the sink diode's cut block (M2.b)
    strap. The block was moved so that its edge meets the strap's edge.
 
 Currents, cuts and matching of the drawn core
-   The core measures 203.2 x 91.2 um (18532 um2), and its extraction in ``signoff run signoff/babad_ota.toml``
-   holds 1482 fF of wiring. The second stage takes two well rows, 70 fingers of M11 or M12 in each, and the source
-   switches MS11 and MS12 sit in a third row above, each over its own output device. Supply and ground run on
-   Metal5. vdd has a rail over each of the two lower well ties and a sheet from the upper tie over the switch row,
-   joined by three spines, with TopMetal1 over the sheet. vss has one rail over the sink row's ties and a tail rail
-   below the pair. Each rail reaches its tie through a stack of two by two cuts at every level, and each switch
-   reaches the sheet through cut arrays over the whole of its source band.
+   The core measures 203.2 x 91.2 um (18532 um2), and its extraction in ``signoff run signoff/babad_ota.toml`` holds
+   1482 fF of wiring. The second stage takes two well rows, 70 fingers of M11 or M12 in each, and the source switches
+   MS11 and MS12 sit in a third row above, each over its own output device. Supply and ground run on Metal5. vdd has
+   a rail over each of the two lower well ties and a sheet from the upper tie over the switch row, joined by three
+   spines, with TopMetal1 over the sheet and the vdd port on it at the axis. vss has one rail over the sink row's
+   ties and a tail rail below the pair. Each rail reaches its tie through a stack of two by two cuts at every level,
+   and each switch reaches the sheet through cut arrays over the whole of its source band.
 
    The currents below are the fast_hot operating point at full-scale input, the larger side, from ``signoff sim
    sweeps/analysis.toml stages --corner fast_hot --schematic`` (M11 0.699 mA, which MS11 carries too, M7 0.282 mA, M5
