@@ -686,6 +686,15 @@ Phase margin of the stage equations
    tables' overlap is that of one 10 um finger (0.62 fF/um), while the OTA's 5 um fingers give 0.43 fF/um, so the
    equations put 163 fF on each input and 0.82 pF on the cascode source and err towards a lower margin.
 
+Model slope short of the transistors' at slow_hot
+   With the 700 um second stage the model bench stopped at slow_hot in the CI run of 2026-12-25 ("the figure does
+   not move with the parameter"). The transistors' step rose at 91.6 V/us there, while the model's slope stopped
+   at 89.0 V/us however high its slew rate was set, because at slow_hot the step is limited by the loop's bandwidth
+   and not by slewing, and the model's small-signal step is about 3 % slower. The fit of the slew rate now accepts
+   the point where the model's slope stops rising short of the transistors', and fails as before where the slope
+   never moves at all. At slow_hot the model then takes 106.9 V/us and settles in 23.5 ns against the
+   transistors' 23.4 ns (``signoff sim signoff/babad.toml model --corner slow_hot``, OTA core extracted).
+
 Wake bench with the controller
    The first wake bench with the synthesised controller took 11.5 minutes at typical. ngspice holds the largest
    time step to the print step (0.1 ns) when no maximum is given, so each 1.4 us transient took 17800 points, each

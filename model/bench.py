@@ -254,7 +254,9 @@ def measure(folder, header, netlist):
 
     # slew rate and enable time constant are set so that the model's own step and wake give the
     # transistor figures; the small-signal parameters are never tuned to the bandwidth
-    solve_rising(model.step, transistor["slew"], transistor["slew"])
+    # where the transistors' step is limited by their bandwidth and not by slewing (slow_hot), the model's slope
+    # stops rising a few percent short of theirs, and its slew rate is left where the slope stopped
+    solve_rising(model.step, transistor["slew"], transistor["slew"], ceiling=True)
     _, wake = solve_rising(model.wake, transistor["wake"], values["wake_tau"])
 
     with open(os.path.join(folder, "babad_amp.spice"), "w") as handle:

@@ -151,10 +151,11 @@ def input_capacitance(frequency, current, voltage, at):
     return value
 
 
-def solve_rising(run, target, start, tolerance=0.02, tries=8):
+def solve_rising(run, target, start, tolerance=0.02, tries=8, ceiling=False):
     """Parameter x > 0 at which a rising figure run(x) comes within tolerance of target.
 
-    Secant steps from a proportional first guess; a target that needs x <= 0 fails.
+    Secant steps from a proportional first guess; a target that needs x <= 0 fails. A figure that stops moving
+    fails, unless ceiling is set and it stopped below the target, where that last point is returned.
     """
     if not target > 0 or not start > 0:
         raise MeasureError("target and start must be positive")
@@ -169,7 +170,9 @@ def solve_rising(run, target, start, tolerance=0.02, tries=8):
             guess = x * target / y
         else:
             (x0, y0), (x1, y1) = points[-2:]
-            if y1 == y0:
+            if abs(y1 - y0) <= 1e-6 * abs(y1):
+                if ceiling and y1 < target:
+                    return x1, y1
                 raise MeasureError("the figure does not move with the parameter")
             guess = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
         if guess <= 0:

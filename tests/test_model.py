@@ -109,6 +109,22 @@ def test_solve_rising_finds_a_linear_figure():
     assert len(calls) <= 4
 
 
+def test_solve_rising_stops_at_a_ceiling_below_the_target():
+    def figure(x):
+        return min(5.0 + 3.0 * x, 17.0)
+
+    with pytest.raises(MeasureError):
+        solve_rising(figure, 20.0, 1.0)
+    x, y = solve_rising(figure, 20.0, 1.0, ceiling=True)
+    assert y == pytest.approx(17.0)
+    assert x >= 4.0
+
+
+def test_solve_rising_with_a_ceiling_still_solves_a_moving_figure():
+    x, y = solve_rising(lambda x: 5.0 + 3.0 * x, 20.0, 1.0, ceiling=True)
+    assert x == pytest.approx(5.0, rel=0.02)
+
+
 def test_solve_rising_refuses_a_target_below_its_floor():
     with pytest.raises(MeasureError):
         solve_rising(lambda x: 5.0 + 3.0 * x, 4.0, 1.0)
