@@ -133,6 +133,48 @@ Conditions
 In the wake bench the controller runs on a digital supply of 1.08 V at every corner, so ``pd`` reaches the macro
 1.08 V high while vdd is 1.2 V at typical and 1.32 V at fast_hot.
 
+Operating point
+---------------
+
+The OTA input sits at (g x 0.75 + 0.6) / (g + 1) for a gain g, 0.70 V at gain two and 0.675 V and 0.72 V at the
+gains one and four that the programmable gain will add. The pair and its cascode share the room between the tail
+and the first-stage output, (vdd - VSG11) - (Vcm - VGS1), and the load keeps VSG11. The table gives that room at
+full-scale output (+0.25 V at the pins) on the plus side, less the saturation voltages, from ``make analysis`` on
+the schematics (2026-12-25). The second stage sits behind a short PMOS switch on each side (MS11, MS12), which is
+off in power-down and drops 1.8 to 4.5 mV in operation.
+
+.. list-table:: Room above saturation at full scale, mV (OTA input at 0.675 / 0.70 / 0.72 V)
+   :header-rows: 1
+
+   * - corner
+     - pair and cascode together
+     - load (VSG11 less its saturation voltage)
+     - second stage M11 at 0.70 V
+   * - typical
+     - 297 / 274 / 255
+     - 231 / 230 / 229
+     - 221
+   * - slow_cold
+     - 253 / 228 / 208
+     - 343 / 342 / 341
+     - 132
+   * - slow_hot
+     - 116 / 92 / 74
+     - 176 / 175 / 174
+     - 54
+   * - slow_hot_lowrc
+     - 103 / 79 / 59
+     - 178 / 176 / 175
+     - 43
+   * - fast_hot
+     - 324 / 300 / 282
+     - 72 / 70 / 69
+     - 292
+   * - ff, 1.08 V, 125 C, bcs (crossing)
+     - 85 / 62 / 43
+     - 78 / 77 / 76
+     - 33
+
 Results
 -------
 

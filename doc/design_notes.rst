@@ -734,6 +734,13 @@ Operating point lost at slow_cold
    where the ordinary operating point converges, are not touched. At slow_cold the bench gives 0.871 mA active
    and flat windows (``signoff sim signoff/babad.toml supply --corner slow_cold --schematic``).
 
+Operating point of the common-mode loop bench
+   In the CI run of 2026-12-25 with the redrawn core, ``loop_cm`` at slow_hot_lowrc spent 22 minutes of its
+   26-minute run in true gmin stepping, with singular-matrix warnings at the rppd nodes of the feedback ladder and
+   of the cascode divider, before source stepping found the operating point. The bench now sets ``rshunt`` to
+   1 TOhm, as the distortion bench does, and runs in 6 s. Its margins at the five corners are the same to 0.01 deg
+   with and without it (``signoff sim signoff/babad.toml loop_cm``, OTA core extracted).
+
 Tian loop gain at an unstable inner loop
    The measurement refuses a loop gain that is negative at low frequency. This caught the common-mode break above,
    where the loop through the feedback network was left closed.
