@@ -170,10 +170,12 @@ Open-loop gain at the hot corners
 
 Phase margin left for the gain gates
    The programmable gain will add the selected gate and two off gates to each OTA input. ``loop_dm`` at fast_hot
-   with 50 fF more from each OTA input to ground gave 66.3 deg against 68.2 deg without it, on the schematics. With
-   the OTA core extracted the same capacitors take the margin from 66.6 to 64.7 deg (``signoff sim
-   signoff/babad.toml loop_dm --corner fast_hot`` on a copy of the bench with the two capacitors added). The gates'
-   0.05 pF therefore cost 1.9 deg and leave 4.7 deg above the 60 deg limit on the drawn core.
+   with 50 fF more from each OTA input to ground gives 65.8 deg against 67.7 deg without it on the schematics of the
+   kept design, and 64.2 deg against 66.0 deg with the OTA core extracted (``signoff sim`` at fast_hot of a copy of
+   the bench with the two capacitors added, with and without ``--schematic``, 2026-12-25). The gates' 0.05 pF
+   therefore cost 1.9 deg and leave 4.2 deg above the 60 deg limit on the drawn core, and 1.2 deg above the 63 deg
+   that the programmable gain aims at. Before the second stage was widened the same capacitors took the extracted
+   core from 66.6 to 64.7 deg.
 
 Open-loop gain over the input common mode
    The gain repair left 60.1 dB at slow_hot_lowrc with the OTA input at 0.72 V, where gain four will put it, and

@@ -303,8 +303,8 @@ gain was then worked through by hand and by two runs on the drawn core.
      - serious
      - The three gates together add at most 0.05 pF to each OTA input, and the ladder's resistance is set with
        that budget.
-     - 50 fF on each OTA input costs 1.9 deg at fast_hot and leaves 64.7 deg with the core extracted (``loop_dm``
-       with the capacitors added; design notes); the gates themselves are not built yet
+     - 50 fF on each OTA input costs 1.9 deg at fast_hot and leaves 64.2 deg with the redrawn core extracted
+       (``loop_dm`` with the capacitors added; design notes); the gates themselves are not built yet
    * - 33
      - A 150 Ohm gate adds 3.85 nV/rtHz at the pins at gain two, which takes the noise to 18.4 to 18.8 nV/rtHz.
      - moderate
