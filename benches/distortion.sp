@@ -34,10 +34,6 @@ save outp outn
 let accuracy = 1e-5 * tolerance
 option reltol = $&accuracy
 
-* at that reltol the operating point of the rppd ladder can fail at slow_cold
-* by every method; 1 Tohm from each node to ground carries it through
-option rshunt = 1e12
-
 * 1 MHz, one period read
 let step = 1u / 2000 * tolerance
 let stop = settle + 1u

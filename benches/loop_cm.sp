@@ -31,10 +31,6 @@ iinjn 0 otan dc 0 ac 0
 
 .control
 set num_threads=1
-
-* the extracted core's operating point at slow_hot_lowrc took 22 minutes of
-* gmin stepping; 1 tohm from each node to ground carries it through at once
-option rshunt = 1e12
 set wr_singlescale
 set wr_vecnames
 save otap otan outp outn vinjp#branch vinjn#branch

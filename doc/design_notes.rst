@@ -739,9 +739,12 @@ Operating point lost at slow_cold
 Operating point of the common-mode loop bench
    In the CI run of 2026-12-25 with the redrawn core, ``loop_cm`` at slow_hot_lowrc spent 22 minutes of its
    26-minute run in true gmin stepping, with singular-matrix warnings at the rppd nodes of the feedback ladder and
-   of the cascode divider, before source stepping found the operating point. The bench now sets ``rshunt`` to
-   1 TOhm, as the distortion bench does, and runs in 6 s. Its margins at the five corners are the same to 0.01 deg
-   with and without it (``signoff sim signoff/babad.toml loop_cm``, OTA core extracted).
+   of the cascode divider, before source stepping found the operating point. With ``rshunt`` at 1 TOhm the bench
+   runs in 6 s, and its margins at the five corners are the same to 0.01 deg with and without it (``signoff sim
+   signoff/babad.toml loop_cm``, OTA core extracted). The next CI run stalled the same way on one mismatch sample
+   of the offset run, so ``rshunt`` is now in the sign-off configuration's options for every bench. It adds 0.1 to
+   0.2 nA to the power-down current (1.7236 against 1.7235 uA at fast_hot, 0.60 against 0.37 nA at slow_cold, on
+   the schematics) and left the common-mode margins within 0.04 deg and the third harmonic within 0.01 dB.
 
 Tian loop gain at an unstable inner loop
    The measurement refuses a loop gain that is negative at low frequency. This caught the common-mode break above,
@@ -796,9 +799,10 @@ Distortion read at the simulator's own accuracy
 
    At reltol 1e-5 the operating point of the wider second stage failed at slow_cold by gmin stepping, source
    stepping and the transient method alike (a netlist copy with unscaled junction areas), while it converged at
-   reltol 1e-4. The bench now sets ``rshunt`` to 1 TOhm, a conductance from every node to ground, which carries it
-   through. With and without it the schematics gave the same third harmonic to 0.01 dB at slow_cold and
-   slow_hot_lowrc (``signoff sim signoff/babad.toml distortion --schematic``, 2026-12-25).
+   reltol 1e-4. ``rshunt`` at 1 TOhm, a conductance from every node to ground, carries it through, and the
+   sign-off configuration now sets it for every bench (Operating point of the common-mode loop bench, below). With
+   and without it the schematics gave the same third harmonic to 0.01 dB at slow_cold and slow_hot_lowrc
+   (``signoff sim signoff/babad.toml distortion --schematic``, 2026-12-25).
 
    The sine starts from the operating point at phase zero, so the loops first see a step in slope. The table gives
    the third harmonic read over one period that starts later and later in a record of 2.5 us before the window at
