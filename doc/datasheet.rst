@@ -178,13 +178,13 @@ off in power-down and drops 1.8 to 4.5 mV in operation.
 Results
 -------
 
-Every figure in this section is from one run of ``.ci/run`` on a fresh clone with an empty HOME (2026-12-25,
-``signoff run`` on ``signoff/babad.toml`` and ``signoff/babad_ota.toml``, five corners, 30 and 100 fixed-seed
-mismatch samples for the offset). The OTA core is the extracted layout, with capacitance only, and the CMFB, the bias
-generator and the feedback network are schematics, so a figure marked extracted is of the extracted core in a
-schematic driver. The sign-off command labels these rows "on the schematic" because three blocks are schematics.
-The model rows compare the Verilog-A model with that same driver. The limits are the specification's except those
-marked as project rows.
+Every figure in this section is from one run of ``.ci/run`` on a fresh clone with an empty HOME and a plain PATH
+(2026-12-26, ``signoff run`` on ``signoff/babad.toml`` and ``signoff/babad_ota.toml``, five corners, 30 and 100
+fixed-seed mismatch samples for the offset). The OTA core is the extracted layout, with capacitance only, and the
+CMFB, the bias generator and the feedback network are schematics, so a figure marked extracted is of the extracted
+core in a schematic driver. The sign-off command labels these rows "on the schematic" because three blocks are
+schematics. The model rows compare the Verilog-A model with that same driver. The limits are the specification's
+except those marked as project rows.
 
 .. list-table:: Every row, worst corner and margin
    :header-rows: 1
@@ -198,33 +198,45 @@ marked as project rows.
    * - closed-loop -3 dB bandwidth
      - extracted
      - at least 20 MHz
-     - 55.2 MHz
+     - 55.1 MHz
      - slow_cold
-     - 35.2 MHz
+     - 35.1 MHz
    * - phase margin, differential loop
      - extracted
      - at least 60 deg
-     - 66.6 deg
+     - 66.0 deg
      - fast_hot
-     - 6.6 deg
+     - 6.0 deg
    * - phase margin, common-mode loop
      - extracted
      - at least 60 deg
-     - 64.4 deg
+     - 64.7 deg
      - fast_hot
-     - 4.4 deg
+     - 4.7 deg
    * - open-loop gain
      - extracted
      - at least 60 dB
-     - 61.1 dB
+     - 61.4 dB
+     - fast_hot
+     - 1.4 dB
+   * - open-loop gain, OTA input at 0.675 V (project row)
+     - extracted
+     - at least 60 dB
+     - 61.5 dB
+     - fast_hot
+     - 1.5 dB
+   * - open-loop gain, OTA input at 0.72 V (project row)
+     - extracted
+     - at least 60 dB
+     - 60.8 dB
      - slow_hot_lowrc
-     - 1.1 dB
+     - 0.8 dB
    * - settling to 0.1 %, -0.25 V to +0.25 V step
      - extracted
      - at most 80 ns
-     - 28.6 ns
+     - 28.8 ns
      - slow_cold
-     - 51.4 ns
+     - 51.2 ns
    * - static gain error at typical
      - extracted
      - at most 0.5 %
@@ -234,27 +246,39 @@ marked as project rows.
    * - static gain error
      - extracted
      - at most 0.5 %
-     - 0.22 %
+     - 0.24 %
      - fast_hot
-     - 0.28 %
+     - 0.26 %
    * - wake-up to 0.1 %, pd from the controller
      - extracted
      - at most 500 ns
-     - 83.0 ns
+     - 84.9 ns
      - slow_hot
-     - 417 ns
+     - 415 ns
    * - input noise at 1 MHz
      - extracted
      - at most 20 nV/rtHz
      - 18.4 nV/rtHz
      - slow_hot
      - 1.6 nV/rtHz
+   * - third harmonic, full scale at 1 MHz (project row)
+     - extracted
+     - at most -80 dBc
+     - -81.7 dBc
+     - slow_hot_lowrc
+     - 1.7 dB
+   * - third harmonic, full scale at 5 MHz (project row)
+     - extracted
+     - at most -66 dBc
+     - -66.6 dBc
+     - slow_cold
+     - 0.6 dB
    * - power-down current
      - extracted
      - at most 2 uA
-     - 1.79 uA
+     - 1.72 uA
      - fast_hot (alone)
-     - 0.21 uA
+     - 0.28 uA
    * - active supply current
      - extracted
      - at most 1.5 mA
@@ -264,9 +288,9 @@ marked as project rows.
    * - bias start after power-down release
      - extracted
      - at most 500 ns
-     - 67 ns
+     - 69 ns
      - slow_hot
-     - 433 ns
+     - 431 ns
    * - bias start after a 10 us supply ramp
      - extracted
      - at most 500 ns
@@ -276,15 +300,15 @@ marked as project rows.
    * - input offset sigma (stretch)
      - extracted
      - at most 3 mV
-     - 2.73 mV (95 % upper bound 3.09 mV)
-     - typical, 100 samples (2.61 mV over the first 30, the locked row)
-     - 0.27 mV
+     - 2.70 mV (95 % upper bound 3.06 mV)
+     - typical, 100 samples (2.83 mV over the first 30, the locked row)
+     - 0.30 mV
    * - model bandwidth against the transistors
      - model and extracted
      - at most 15 %
-     - 4.7 %
+     - 2.8 %
      - slow_hot
-     - 10.3 %
+     - 12.2 %
    * - controller bench failures
      - RTL in Icarus
      - 0
@@ -330,27 +354,27 @@ marked as project rows.
    * - recovery with both outputs held at 0.1 V (project row)
      - extracted
      - at most 500 ns
-     - 83.5 ns
+     - 85.1 ns
      - slow_hot
-     - 416 ns
+     - 415 ns
    * - output common-mode error, step (project row)
      - extracted
      - at most 10 mV
-     - 7.8 mV
+     - 8.1 mV
      - slow_hot
-     - 2.2 mV
+     - 1.9 mV
    * - output common-mode error, 500 ns after release (project row)
      - extracted
      - at most 10 mV
-     - 7.6 mV
+     - 7.4 mV
      - slow_hot_lowrc
-     - 2.4 mV
+     - 2.6 mV
    * - settled output to ready, synthesised controller (project row)
      - extracted and standard cells
      - more than 0 ns
-     - 416 ns
+     - 415 ns
      - slow_hot
-     - 416 ns
+     - 415 ns
    * - model closed-loop bandwidth (project row)
      - model
      - at least 20 MHz
@@ -360,9 +384,9 @@ marked as project rows.
    * - model gain-bandwidth (project row)
      - model
      - at least 60 MHz
-     - 113 MHz
+     - 110 MHz
      - slow_cold
-     - 53 MHz
+     - 50 MHz
    * - controller on its digital supply, en low, clock running (project row, beside the power-down row)
      - standard cells
      - no limit (bound at 0)
@@ -388,53 +412,67 @@ marked as project rows.
      - fast_hot
    * - bandwidth, MHz
      - >= 20
-     - 79.9
-     - 55.2
-     - 60.2
-     - 97.6
-     - 118.3
+     - 80.1
+     - 55.1
+     - 60.8
+     - 98.3
+     - 118.5
    * - phase margin, differential, deg
      - >= 60
-     - 71.0
-     - 73.8
+     - 70.4
      - 73.3
-     - 67.4
-     - 66.6
+     - 72.6
+     - 66.5
+     - 66.0
    * - phase margin, common mode, deg
      - >= 60
-     - 66.6
+     - 66.7
      - 68.9
      - 70.7
-     - 65.1
-     - 64.4
+     - 65.2
+     - 64.7
    * - open-loop gain, dB
      - >= 60
-     - 67.3
-     - 69.0
-     - 62.3
-     - 61.1
-     - 62.1
+     - 67.7
+     - 69.6
+     - 62.9
+     - 61.7
+     - 61.4
+   * - open-loop gain, OTA input at 0.675 V, dB
+     - >= 60
+     - 67.9
+     - 69.9
+     - 63.5
+     - 62.5
+     - 61.5
+   * - open-loop gain, OTA input at 0.72 V, dB
+     - >= 60
+     - 67.5
+     - 69.3
+     - 62.2
+     - 60.8
+     - 61.3
    * - settling to 0.1 %, ns
      - <= 80
-     - 17.1
-     - 28.6
-     - 23.5
      - 17.0
-     - 13.9
+     - 28.8
+     - 23.5
+     - 17.4
+     - 14.1
    * - gain error, %
      - <= 0.5
      - 0.12
-     - 0.10
-     - 0.19
-     - 0.21
-     - 0.22
+     - 0.09
+     - 0.18
+     - 0.20
+     - 0.24
    * - wake-up to 0.1 %, ns
      - <= 500
-     - 53.8
-     - 75.8
-     - 83.0
-     - 72.4
-     - 42.8
+     - 55.1
+     - 78.1
+     - 84.9
+     - 74.2
+     - 43.4
    * - input noise at 1 MHz, nV/rtHz
      - <= 20
      - 15.0
@@ -442,13 +480,27 @@ marked as project rows.
      - 18.4
      - 17.1
      - 16.5
+   * - third harmonic at 1 MHz, dB below the fundamental
+     - >= 80
+     - 93.9
+     - 87.6
+     - 82.4
+     - 81.7
+     - 91.9
+   * - third harmonic at 5 MHz, dB below the fundamental
+     - >= 66
+     - 81.9
+     - 66.6
+     - 78.2
+     - 71.3
+     - 84.2
    * - bias start after release, ns
      - <= 500
-     - 48
-     - 63
-     - 67
-     - 60
-     - 42
+     - 49
+     - 66
+     - 69
+     - 62
+     - 43
    * - bias start after a 10 us ramp, ns
      - <= 500
      - 0
@@ -458,67 +510,134 @@ marked as project rows.
      - 0
    * - recovery from outputs at 0.1 V, ns
      - <= 500
-     - 56.4
-     - 79.4
-     - 83.5
-     - 75.0
-     - 43.6
+     - 58.7
+     - 83.0
+     - 85.1
+     - 77.6
+     - 44.3
    * - output common-mode error, step, mV
      - <= 10
-     - 6.0
-     - 5.4
-     - 7.8
-     - 7.6
-     - 4.5
-   * - output common-mode error after wake-up, mV
-     - <= 10
-     - 6.0
-     - 5.4
-     - 1.9
+     - 6.6
+     - 6.5
+     - 8.1
      - 7.6
      - 3.1
+   * - output common-mode error after wake-up, mV
+     - <= 10
+     - 6.6
+     - 6.5
+     - 1.6
+     - 7.4
+     - 1.5
    * - settled output to ready, ns
      - > 0
-     - 443
-     - 420
-     - 416
-     - 425
+     - 441
+     - 417
+     - 415
+     - 422
      - 456
    * - model bandwidth error, %
      - <= 15
-     - 2.6
-     - 1.8
-     - 4.7
-     - 2.4
-     - 2.9
+     - 2.8
+     - 2.0
+     - 2.8
+     - 2.3
+     - 2.8
    * - model bandwidth, MHz
      - >= 20
-     - 82.0
+     - 82.4
      - 56.2
-     - 63.0
-     - 99.8
+     - 62.4
+     - 100.5
      - 121.5
    * - model gain-bandwidth, MHz
      - >= 60
-     - 148
-     - 113
-     - 119
-     - 163
-     - 191
+     - 145
+     - 110
+     - 117
+     - 159
+     - 186
 
 The power-down current counts the vdd current and the current that any other source drives into the macro through
 its pins (inp, inn, vocm and ``pd``), worst of ``pd`` at vdd and at 1.08 V, and each hold lasts until the current
 is flat. The controller is not part of that row. On its own digital supply of 1.08 V with ``en`` low it draws
-7.91 uA with the 50 MHz clock running and 0.99 uA with the clock stopped at fast_hot, where the macro draws 1.79 uA
-in the same run (``signoff sim signoff/babad.toml supply --corner fast_hot``, transistors, OTA core extracted,
-2026-12-25). At typical the same bench gives 7.23 uA and 6.7 nA for the controller and 6.9 nA for the macro.
+7.91 uA with the 50 MHz clock running and 0.99 uA with the clock stopped at fast_hot, where the macro draws 1.72 uA
+in the same run (transistors, OTA core extracted). Every bench runs with 1 TOhm from each node to ground (``rshunt``),
+which lets the operating point converge and adds 0.1 to 0.2 nA to that current.
 
 The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so that figure is
-zero at every corner. The offset of 2.73 mV is the sigma of 100 fixed-seed samples on the drawn core; the
-one-sided 95 % upper bound of that sigma is 3.09 mV, above the limit, so the stretch row is met by its figure but
-not with 95 % confidence. The OTA schematic gives 4.97 mV over the same seeds because each side of its input pair
-is one 16-finger device with one length draw, where the extraction gives each finger its own (the design notes
-trace it device by device).
+zero at every corner. The offset of 2.70 mV is the sigma of 100 fixed-seed samples on the drawn core; the
+one-sided 95 % upper bound of that sigma is 3.06 mV, above the limit, so the stretch row is met by its figure but
+not with 95 % confidence. The OTA schematic of the design before its second stage was widened gave 4.97 mV over the
+same seeds, because each side of its input pair is one 16-finger device with one length draw, where the extraction
+gives each finger its own (the design notes trace it device by device).
+
+Distortion
+----------
+
+A full-scale differential sine (0.25 V peak at the pins, 0.5 V peak differential at the outputs) at 1 MHz and at
+5 MHz, from the same run. The figures are in dB below the differential fundamental. No mismatch is drawn, so the
+second harmonic is a floor of the simulation and not a figure of silicon, and it is printed only. The last row is
+the input pair's share of the 5 MHz third harmonic from the stage equations (``make predict`` in the same run),
+which leaves out the second stage and the high output's compression.
+
+.. list-table:: Distortion at full scale, dB below the fundamental
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - slow_hot_lowrc
+     - fast_hot
+   * - third harmonic, 1 MHz (row at least 80)
+     - 93.9
+     - 87.6
+     - 82.4
+     - 81.7
+     - 91.9
+   * - third harmonic, 5 MHz (row at least 66)
+     - 81.9
+     - 66.6
+     - 78.2
+     - 71.3
+     - 84.2
+   * - second harmonic, 1 MHz
+     - 167
+     - 161
+     - 162
+     - 165
+     - 169
+   * - second harmonic, 5 MHz
+     - 136
+     - 128
+     - 133
+     - 139
+     - 146
+   * - output common mode at twice the signal frequency, 1 MHz
+     - 59.1
+     - 50.8
+     - 40.4
+     - 36.6
+     - 56.4
+   * - output common mode at twice the signal frequency, 5 MHz
+     - 54.8
+     - 47.8
+     - 42.0
+     - 37.1
+     - 57.7
+   * - third harmonic at 5 MHz from the stage equations (pair alone)
+     - 79.3
+     - 70.1
+     - 79.5
+     - 90.0
+     - 89.8
+
+The plan's aims are 85 dB at 1 MHz and 70 dB at 5 MHz. The 1 MHz aim is missed at slow_hot and slow_hot_lowrc, where
+the high output leaves the second stage 43 to 54 mV above saturation, and the 5 MHz aim at slow_cold, where the pair
+carries the largest share of its current into the Miller capacitor. The output common mode moves at twice the signal
+frequency by up to 1.5 % of the differential amplitude (36.6 dB below it at slow_hot_lowrc), which shows the high
+output compressing.
 
 Behavioural model
 -----------------
@@ -588,98 +707,99 @@ are never tuned to the closed-loop bandwidth, which the model then gives in the 
      - slow_hot_lowrc
      - fast_hot
    * - a0, dB (zero input)
-     - 67.9
-     - 70.0
-     - 64.6
-     - 63.9
-     - 63.0
-   * - fp1, kHz
-     - 59.5
-     - 35.5
+     - 68.3
      - 70.6
-     - 104.5
-     - 135.1
+     - 64.9
+     - 64.2
+     - 62.3
+   * - fp1, kHz
+     - 55.4
+     - 32.7
+     - 66.7
+     - 98.5
+     - 142.3
    * - fp2, MHz
-     - 6.5e3
-     - 6.5e5
-     - 8.2e22
-     - 738
-     - 1765
+     - 2506
+     - 4594
+     - 6966
+     - 609
+     - 1240
    * - fz, MHz
-     - -356
-     - -308
-     - -291
-     - -421
-     - -417
+     - -338
+     - -290
+     - -281
+     - -387
+     - -395
    * - cin, fF
      - 72.8
      - 72.6
      - 72.8
-     - 73.5
+     - 73.4
      - 74.5
    * - slew rate, V/us
-     - 111
-     - 60
      - 107
-     - 156
-     - 195
+     - 59
+     - 107
+     - 153
+     - 175
    * - wake_tau, ns
-     - 49.7
-     - 71.2
-     - 79.5
-     - 70.7
-     - 38.0
+     - 51.5
+     - 74.6
+     - 82.9
+     - 73.3
+     - 37.1
    * - closed-loop bandwidth, model / transistors, MHz
-     - 82.0 / 79.9
-     - 56.2 / 55.2
-     - 63.0 / 60.2
-     - 99.8 / 97.5
-     - 121.5 / 118.0
+     - 82.4 / 80.1
+     - 56.2 / 55.1
+     - 62.4 / 60.7
+     - 100.5 / 98.2
+     - 121.5 / 118.2
    * - bandwidth error, %
-     - 2.6
-     - 1.8
-     - 4.7
-     - 2.4
-     - 2.9
+     - 2.8
+     - 2.0
+     - 2.8
+     - 2.3
+     - 2.8
    * - settling to 0.1 %, model / transistors, ns
-     - 18.3 / 17.0
-     - 31.4 / 28.6
-     - 23.4 / 23.5
-     - 16.3 / 17.0
-     - 13.9 / 13.9
+     - 18.4 / 17.0
+     - 31.8 / 28.8
+     - 23.5 / 23.4
+     - 16.9 / 17.3
+     - 14.6 / 14.1
    * - wake-up to 0.1 %, model / transistors, ns
-     - 54.0 / 54.9
-     - 76.0 / 77.4
-     - 84.6 / 84.2
-     - 75.1 / 73.7
-     - 44.3 / 44.1
+     - 55.3 / 56.2
+     - 78.2 / 79.7
+     - 86.6 / 86.2
+     - 76.0 / 75.5
+     - 45.0 / 44.7
    * - run time, model / transistors, s
-     - 1.05 / 49.1
-     - 1.10 / 38.6
-     - 1.10 / 49.9
-     - 1.05 / 39.5
-     - 1.10 / 58.6
+     - 1.00 / 33.5
+     - 1.06 / 51.0
+     - 0.80 / 35.2
+     - 1.01 / 38.8
+     - 0.86 / 38.2
 
 The run times are the ngspice wall times of the AC, step and wake runs of each, measured in the same bench run (the
-model's last runs, after the search for its slew rate and wake time). The model takes 1.9 % to 2.9 % of the
-transistors' time. The model's settling is up to 10 % longer than the transistors' at slow_cold because only the
-slope and the small-signal response are fitted, and no row holds the model's settling. At typical, slow_cold and
-slow_hot the fit puts the second pole far above the unity gain, where it does nothing, so the model there is one
-pole and the zero. The fitted a0 is at zero
-input, where the open-loop gain row takes the worse of zero and full-scale input, so the two differ at the hot
-corners.
+model's last runs, after the search for its slew rate and wake time). The model takes 2.1 % to 3.0 % of the
+transistors' time. The model's settling is 10.4 % longer than the transistors' at slow_cold because only the
+slope and the small-signal response are fitted, and no row holds the model's settling. At slow_hot the transistors'
+step is limited by the loop's bandwidth rather than by slewing, and the model's slope stops short of theirs, so its
+slew rate is left where the slope stops rising (design notes). At slow_cold and slow_hot the fit puts the second
+pole far above the unity gain, where it does nothing, so the model there is one pole and the zero. The fitted a0 is
+at zero input, where the open-loop gain row takes the worse of zero and full-scale input, so the two differ at the
+hot corners.
 
 The model fault of the sign-off configuration puts the beta multiplier's resistor at four times its length in the
-bias schematic. It moves the fitted parameters (at slow_hot a0 from 64.6 dB to 55.1 dB, gain-bandwidth from 119 MHz
-to 40.1 MHz, slew rate from 107 V/us to 24 V/us) and fails the model's gain-bandwidth row. The model's closed-loop
-bandwidth stays at 25.8 MHz there, because the faulted loop peaks (design notes, Controller and model).
+bias schematic. It moves the fitted parameters (at slow_hot a0 from 64.9 dB to 55.0 dB, gain-bandwidth from 117 MHz
+to 39.2 MHz, slew rate from 107 V/us to 23 V/us) and fails the model's gain-bandwidth row. The model's closed-loop
+bandwidth stays at 25.5 MHz there, because the faulted loop peaks (design notes, Controller and model).
 
 Predictions
 -----------
 
 ``model/predict.py`` applies the stage equations to the gm/ID tables of ``model/gmid.py``, with every size read
-from the netlists, and compares them with the OTA schematic at typical (``make predict``). All five figures are
-within the project's 15 % goal. The phase margin holds the second pole, the nulling zero, the pole at the cascode
+from the netlists, and compares them with the OTA schematic at typical (``make predict`` in the same CI run). All
+five figures are within the project's 15 % goal. The phase margin holds the second pole, the nulling zero, the pole at the cascode
 source and the feedback factor of the rppd ladder with its own capacitance and the OTA's input capacitance (design
 notes, Phase margin of the stage equations). The report also gives the input pair's share of the 5 MHz third
 harmonic at every corner.
@@ -692,21 +812,21 @@ harmonic at every corner.
      - schematic
      - error
    * - gain-bandwidth, MHz
-     - 177.6
-     - 166.7
-     - +6.6 %
+     - 179.8
+     - 164.4
+     - +9.4 %
    * - phase margin, deg
-     - 74.1
-     - 72.4
-     - +2.3 %
+     - 74.5
+     - 72.0
+     - +3.5 %
    * - open-loop gain, dB
-     - 64.0
-     - 67.3
-     - -4.9 %
+     - 65.0
+     - 67.7
+     - -4.0 %
    * - slew rate, V/us
      - 54.2
-     - 49.9
-     - +8.5 %
+     - 48.7
+     - +11.2 %
    * - supply current, mA
      - 1.43
      - 1.40
@@ -757,17 +877,20 @@ Open rows
 
 ``signoff/pending`` lists what the design misses. Every part, cell and fault of the specification is built.
 
-* The crossing of fast devices at 1.08 V and 125 C with bcs passives (``make crossings``): open-loop gain 57.6 dB
-  against 60 dB and output common-mode error 14.1 mV against the project's 10 mV. No corner of the specification
-  holds that crossing; the design notes give the cause of the gain loss.
+* The crossing of fast devices at 1.08 V and 125 C with bcs passives (``make crossings``): open-loop gain 57.5 dB
+  against 60 dB (58.5 and 56.5 dB with the OTA input at 0.675 and 0.72 V), output common-mode error 16.1 mV
+  against the project's 10 mV, and a third harmonic at 1 MHz 78.9 dB below the fundamental against the project's
+  80 dB. No corner of the specification holds that crossing. The design notes give the cause and the six attempts
+  made on it.
 
 Crossings of the ranges
 -----------------------
 
 Outside the five corners the ranges of the specification also cross. ``make crossings`` runs every bench but the
 mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from those benches run on
-2026-12-25 as single ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` commands, four at a time, with
-the OTA core extracted and the other blocks schematic. It is a record and gates nothing.
+2026-12-25 as single ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` commands, six at a time, with the
+redrawn OTA core extracted and the other blocks schematic, before the sign-off configuration set its 1 TOhm shunt
+(which adds 0.1 to 0.2 nA to the power-down current). It is a record and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -778,88 +901,108 @@ the OTA core extracted and the other blocks schematic. It is a record and gates 
      - ff, 1.32 V, -40 C, wcs
      - ff, 1.08 V, 125 C, bcs
    * - bandwidth, MHz
-     - 88.9
-     - 72.0
-     - 65.3
-     - 106.1
+     - 88.7
+     - 72.3
+     - 65.1
+     - 106.3
    * - phase margin, differential, deg
-     - 68.3
-     - 73.1
-     - 74.3
-     - 67.6
+     - 67.8
+     - 72.6
+     - 73.9
+     - 66.9
    * - phase margin, common mode, deg
-     - 62.3
-     - 70.8
-     - 69.5
-     - 66.7
-   * - open-loop gain, dB
-     - 68.4
-     - 62.8
-     - 69.6
-     - 57.6 (missed)
-   * - settling, ns
-     - 22.4
-     - 19.9
-     - 23.8
-     - 15.2
-   * - gain error, %
-     - 0.11
-     - 0.20
-     - 0.10
-     - 0.30
-   * - wake-up, pd from the controller, ns
-     - 63.5
-     - 53.8
-     - 50.9
-     - 69.2
-   * - recovery from outputs at 0.1 V, ns
-     - 74.7
-     - 53.3
-     - 49.3
+     - 62.5
+     - 71.0
      - 69.7
+     - 67.0
+   * - open-loop gain, dB
+     - 68.9
+     - 62.2
+     - 70.1
+     - 57.5 (missed)
+   * - open-loop gain, OTA input at 0.675 V, dB
+     - 69.3
+     - 62.4
+     - 70.3
+     - 58.5 (missed)
+   * - open-loop gain, OTA input at 0.72 V, dB
+     - 68.6
+     - 62.1
+     - 69.9
+     - 56.5 (missed)
+   * - settling, ns
+     - 22.8
+     - 20.2
+     - 24.2
+     - 15.5
+   * - gain error, %
+     - 0.10
+     - 0.21
+     - 0.09
+     - 0.31
+   * - wake-up, pd from the controller, ns
+     - 66.1
+     - 54.6
+     - 52.0
+     - 69.7
+   * - recovery from outputs at 0.1 V, ns
+     - 79.3
+     - 53.9
+     - 51.0
+     - 70.2
    * - settled output to ready, ns
-     - 425
-     - 446
-     - 449
+     - 421
+     - 445
+     - 448
      - 430
    * - output common-mode error after wake-up, mV
-     - 6.1
-     - 2.9
-     - 1.6
-     - 14.1 (missed)
-   * - model bandwidth error, %
-     - 1.9
-     - 8.4
-     - 6.1
-     - 2.6
+     - 7.1
+     - 1.5
+     - 2.2
+     - 16.1 (missed)
    * - output common-mode error, step, mV
-     - 6.1
-     - 3.6
-     - 1.6
-     - 14.1 (missed)
+     - 7.1
+     - 2.4
+     - 2.2
+     - 16.1 (missed)
+   * - third harmonic at 1 MHz, dB below the fundamental
+     - 88.5
+     - 92.2
+     - 98.6
+     - 78.9 (missed)
+   * - third harmonic at 5 MHz, dB below the fundamental
+     - 80.1
+     - 87.9
+     - 72.1
+     - 68.5
+   * - model bandwidth error, %
+     - 1.7
+     - 10.3
+     - 7.1
+     - 2.6
    * - noise, nV/rtHz
      - 13.0
      - 17.8
      - 13.5
      - 16.8
    * - bias start after release, ns
-     - 60
-     - 47
-     - 41
-     - 51
+     - 63
+     - 48
+     - 42
+     - 52
    * - power-down current, uA
-     - 0.0001
-     - 1.79
-     - 0.004
-     - 1.71
+     - 0.0001656
+     - 1.721
+     - 0.005016
+     - 1.636
    * - active supply current, mA (held at typical alone)
      - 1.05
-     - 1.87
+     - 1.88
      - 1.10
      - 2.17
 
-Fast devices at 1.08 V and 125 C are the worst case for the open-loop gain and the output common mode, which no
-corner of the specification holds.
+Fast devices at 1.08 V and 125 C are the worst case for the open-loop gain, the output common mode and the 1 MHz
+third harmonic, which no corner of the specification holds.
 
 Plots
 -----
