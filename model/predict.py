@@ -189,31 +189,32 @@ def junction_farad(parameters, terminal):
     return area * JUNCTION_AREA + perimeter * JUNCTION_PERIMETER
 
 
+def one(found, role):
+    if len(found) != 1:
+        raise PredictError(f"expected one {role}, found {len(found)}")
+    return found[0]
+
+
 def classify(devices):
     """Find the roles of the two-stage OTA from its connectivity (nodes are drain, gate, source, body)."""
     mos = [device for device in devices if device[2].startswith("sg13_lv")]
     nmos = [device for device in mos if device[2] == "sg13_lv_nmos"]
-
-    def single(found, role):
-        if len(found) != 1:
-            raise PredictError(f"expected one {role}, found {len(found)}")
-        return found[0]
 
     def mirror_below(node):
         # through cascodes and power-down switches down to the vbn mirror
         for _ in range(4):
             mirror = [device for device in nmos if device[1][0] == node and device[1][1] == "vbn"]
             if mirror:
-                return single(mirror, f"mirror below {node}")
-            node = single([device for device in nmos if device[1][0] == node], f"device below {node}")[1][2]
+                return one(mirror, f"mirror below {node}")
+            node = one([device for device in nmos if device[1][0] == node], f"device below {node}")[1][2]
         raise PredictError(f"no vbn mirror below {node}")
 
-    pair = single([device for device in nmos if device[1][1] == "vip"], "input device")
+    pair = one([device for device in nmos if device[1][1] == "vip"], "input device")
     cascode = [device for device in nmos if device[1][2] == pair[1][0]]
     first = cascode[0][1][0] if cascode else pair[1][0]
-    load = single([device for device in mos if device[2] == "sg13_lv_pmos" and device[1][1] == "vcmfb"
+    load = one([device for device in mos if device[2] == "sg13_lv_pmos" and device[1][1] == "vcmfb"
                    and device[1][0] == first], "first-stage load")
-    second = single([device for device in mos if device[2] == "sg13_lv_pmos" and device[1][1] == first
+    second = one([device for device in mos if device[2] == "sg13_lv_pmos" and device[1][1] == first
                      and device[1][0] in ("vop", "von")], "second-stage device")
     output = second[1][0]
     miller = [device for device in devices if device[2] == "cap_cmim" and output in device[1]]
@@ -222,7 +223,7 @@ def classify(devices):
     return {"pair": pair, "cascode": cascode[0] if cascode else None, "load": load, "second": second,
             "tail": mirror_below(pair[1][2]), "sink": mirror_below(output),
             "sink_cascode": sink_cascode[0] if sink_cascode else None,
-            "miller": single(miller, "miller capacitor"), "nulling": nulling}
+            "miller": one(miller, "miller capacitor"), "nulling": nulling}
 
 
 def classify_bias(devices):
@@ -231,9 +232,7 @@ def classify_bias(devices):
     pmos = [device for device in devices if device[2] == "sg13_lv_pmos"]
 
     def single(found, role):
-        if len(found) != 1:
-            raise PredictError(f"expected one {role} in the bias cell, found {len(found)}")
-        return found[0]
+        return one(found, f"{role} in the bias cell")
 
     def feed_above(node):
         # up through cascodes and switches to the pmos on vbp that feeds a node
