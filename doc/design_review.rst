@@ -287,8 +287,9 @@ gain was then worked through by hand and by two runs on the drawn core.
    * - 30
      - ``make typical`` ran its benches one after the other, 9 min 18 s on 8 cores.
      - moderate
-     - The benches run side by side, one ngspice thread each. Built: ``make typical`` hands its nine benches to
-       ``xargs`` with one job a core, and took 4 min 58 s on 8 cores (2026-12-25, after ``make all``).
+     - The benches run side by side, one ngspice thread each. Built: ``make typical`` hands its benches to
+       ``xargs`` with one job a core, and took 4 min 58 s on 8 cores (2026-12-25, after ``make all``). With the
+       distortion bench added it took 5 min 58 s from a plain PATH and an empty HOME (2026-12-26).
      - ``make typical``
    * - 31
      - A capacitor across the OTA inputs at gain one only adds a pole to the feedback factor, 54.5 deg at 94 MHz

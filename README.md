@@ -119,7 +119,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner, printing its figures |
+| `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner side by side, printing its figures (5 min 58 s on 8 cores, 2026-12-26) |
 | `make test` | builds everything from source (xschem netlists, the OTA layout, the controller's standard-cell netlist, the model's OSDI, gm/ID tables), measures LU.b and the wide-metal spacing on the layout, runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` and compares the extracted capacitance of the OTA's differential node pairs (`make matching`, at most 2 %) |
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
