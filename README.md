@@ -92,7 +92,7 @@ patched into the schematic and the layout script, takes the differential margin 
 resistor at four times its length takes the model's gain-bandwidth to 39.2 MHz at slow_hot; and an off-by-one ready
 count gives 110 failures in the controller testbench.
 
-The whole CI run took 13 min 5 s on 8 cores, and both configurations end in SIGNOFF PASS. Every row of the
+The whole CI run took 13 min 16 s on 8 cores, and both configurations end in SIGNOFF PASS. Every row of the
 specification is met at its five corners. The misses at the ff, 1.08 V, 125 C crossing, outside those corners, stand
 in `signoff/pending` with their figures and the attempts made on them. Every part, cell and fault of the
 specification is built. The offset stretch row is met on the drawn core by its figure, but the upper bound of its
