@@ -100,13 +100,14 @@ typical: netlist layout ctrl model | $(VENV_READY)
 	  'signoff sim signoff/babad.toml BENCH --corner typical --out build/typical/BENCH >build/typical/BENCH.log 2>&1; \
 	   status=$$?; cat build/typical/BENCH.log; exit $$status'
 
-# every bench but the mismatch run at the crossings of the ranges, recorded in build/crossings.log; it runs
-# them all and exits non-zero if any run missed a row or gave no figure
+# every bench but the mismatch run at the crossings of the ranges, side by side as in typical, recorded in
+# build/crossings.log; it runs them all and exits non-zero if any run missed a row or gave no figure
 crossings: netlist layout ctrl model | $(VENV_READY)
-	@status=0; : >build/crossings.log; \
-	for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do \
-	  signoff sim sweeps/crossings.toml $$bench --corner $$corner >>build/crossings.log 2>&1 || status=1; \
-	done; done; grep -v '^Not a sign-off' build/crossings.log; exit $$status
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(filter-out offset,$(BENCHES)); do echo $$corner $$bench; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim sweeps/crossings.toml $$1 --corner $$0 --out build/crossings/$$0_$$1 \
+	    >build/crossings/$$0_$$1.log 2>&1'; status=$$?; \
+	cat build/crossings/*.log | grep -v '^Not a sign-off' >build/crossings.log; cat build/crossings.log; exit $$status
 
 # the stage gain and power-down branch tables of the design notes, on the schematics, outside ci
 analysis: netlist | $(VENV_READY)
