@@ -45,6 +45,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(DEVICES)
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@" >&2; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "missing symbol in $@" >&2; exit 1; }
 
+build/xschem/babad_fb.spice: xschem/babad_ladder.sch xschem/babad_ladder.sym xschem/babad_select.sch xschem/babad_select.sym
+
 # the OTA core, drawn with the kit's Magic generators; Magic leaves EXTBlock out of the rppd
 layout: build/layout/babad_ota.gds
 

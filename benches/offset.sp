@@ -9,7 +9,11 @@ vsp sp 0 0.75
 vsn sn 0 0.75
 rsp sp inp 50
 rsn sn inn 50
-xdut vdd 0 inp inn outp outn vocm pd babad
+* gain two
+vsel1 sel1 0 0
+vsel2 sel2 0 {vdd_digital}
+vsel4 sel4 0 0
+xdut vdd 0 inp inn outp outn vocm pd sel1 sel2 sel4 babad
 cloadp outp 0 1p
 cloadn outn 0 1p
 

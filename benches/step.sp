@@ -15,7 +15,11 @@ vstepp sp level_p dc 0 pwl(0 0 50n 0 51n 0.25625)
 vstepn sn level_n dc 0 pwl(0 0 50n 0 51n -0.25625)
 rsp sp inp 50
 rsn sn inn 50
-xdut vdd 0 inp inn outp outn vocm pd babad
+* gain two
+vsel1 sel1 0 0
+vsel2 sel2 0 {vdd_digital}
+vsel4 sel4 0 0
+xdut vdd 0 inp inn outp outn vocm pd sel1 sel2 sel4 babad
 cloadp outp 0 1p
 cloadn outn 0 1p
 

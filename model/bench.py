@@ -32,7 +32,10 @@ vcm vocm 0 0.6
 {inputs}
 rsp sp inp 50
 rsn sn inn 50
-xdut vdd 0 inp inn outp outn vocm pd {top}
+vsel1 sel1 0 0
+vsel2 sel2 0 {{vdd_digital}}
+vsel4 sel4 0 0
+xdut vdd 0 inp inn outp outn vocm pd sel1 sel2 sel4 {top}
 cloadp outp 0 1p
 cloadn outn 0 1p
 """
@@ -92,9 +95,9 @@ wrdata {{name}}.txt vod pd
 """
 
 MODEL_TOP = """\
-.subckt babad_model vdd vss inp inn outp outn vocm pd
+.subckt babad_model vdd vss inp inn outp outn vocm pd sel1 sel2 sel4
 namp vdd vss vxp vxn outp outn vocm pd amp
-xfb vxp vxn outp outn inp inn vss babad_fb
+xfb vdd vss vxp vxn outp outn inp inn sel1 sel2 sel4 babad_fb
 .ends babad_model
 .model amp babad_amp {parameters}
 """

@@ -297,6 +297,28 @@ def ladder_chain(devices, start, end):
     return chain
 
 
+def gain_two_string(path):
+    """The plus side of the feedback network at gain two as one rppd string from inp through vxp to von.
+
+    The ladder instance is expanded, and its gain-two tap is joined to vxp, as the selected pass device joins
+    them; the pass devices themselves and the other taps are left out.
+    """
+    network = read_subckt(path, "babad_fb")
+    units = read_subckt(path, "babad_ladder")
+    ports = ("in", "out", "t4", "t2", "t1", "vss")
+    plus = [device for device in network if device[2] == "babad_ladder" and "inp" in device[1]]
+    if len(plus) != 1:
+        raise PredictError(f"no single ladder instance on inp in {path}")
+    names = dict(zip(ports, plus[0][1]))
+    names[ports[3]] = "vxp"
+    string = []
+    for instance, nodes, model, parameters in units:
+        mapped = [names.get(node, f"{plus[0][0]}.{node}") for node in nodes]
+        string.append((instance, mapped, model, parameters))
+    string += [device for device in network if device[2] == "wire" and "vxp" in device[1]]
+    return string
+
+
 def string_resistance(devices, top, bottom, corner=TYPICAL):
     """Series resistance of an unbranched rppd string from top to bottom."""
     return sum(corner.rppd_ohm(unit[3]) for unit, _ in ladder_chain(devices, top, bottom))
@@ -346,7 +368,7 @@ def stages(netlist, tables, corner=TYPICAL):
     """Small-signal stage figures of the driver at one corner."""
     folder = os.path.dirname(netlist)
     roles = classify(read_subckt(netlist, "babad_ota"))
-    ladder = read_subckt(os.path.join(folder, "babad_fb.spice"), "babad_fb")
+    ladder = gain_two_string(os.path.join(folder, "babad_fb.spice"))
     density, mirror_length = bias_density(read_subckt(os.path.join(folder, "babad_bias.spice"), "babad_bias"),
                                           tables, corner)
     for role in ("tail", "sink"):

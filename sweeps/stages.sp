@@ -20,7 +20,11 @@ rsn sn inn 50
 xbias vdd 0 pd pdr pdb vbn vbp babad_bias
 xota vdd 0 vip vin outp outn vbn vbp vcmfb pdr pdb babad_ota
 xcmfb vdd 0 outp outn vocm vbn vcmfb pdr pdb babad_cmfb
-xfb vxp vxn outp outn inp inn 0 babad_fb
+* gain two
+vsel1 sel1 0 0
+vsel2 sel2 0 {vdd_digital}
+vsel4 sel4 0 0
+xfb vdd 0 vxp vxn outp outn inp inn sel1 sel2 sel4 babad_fb
 cloadp outp 0 1p
 cloadn outn 0 1p
 vinjp vip vxp 0

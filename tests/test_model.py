@@ -184,7 +184,7 @@ def test_sensed_top_opens_the_ota_inputs():
     ota = next(line.split() for line in lines if line.startswith("xota"))
     assert ota[3:5] == ["vip", "vin"]
     feedback = next(line.split() for line in lines if line.startswith("xfb"))
-    assert feedback[1:3] == ["vxp", "vxn"]
+    assert feedback[3:5] == ["vxp", "vxn"]
 
 
 @pytest.mark.parametrize("text", [
