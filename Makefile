@@ -156,7 +156,7 @@ flow: | $(VENV_READY)
 	sh flow/run.sh
 
 # the schematic and layout pictures of doc/plots, outside ci
-pictures: layout | $(VENV_READY)
+pictures: netlist layout | $(VENV_READY)
 	@command -v rsvg-convert >/dev/null || { apt-get update -qq && apt-get install -y -qq librsvg2-bin; }
 	@command -v magick >/dev/null || { apt-get update -qq && apt-get install -y -qq imagemagick; }
 	sh tools/pictures.sh

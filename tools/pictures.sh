@@ -1,20 +1,28 @@
 #!/bin/sh
-# writes doc/plots/babad_ota_schematic.png and doc/plots/layout.png; needs rsvg-convert and ImageMagick
+# writes doc/plots/babad_ota_schematic.png, doc/plots/babad_fb_schematic.png and doc/plots/layout.png; needs rsvg-convert and ImageMagick
 # (Debian's librsvg2-bin and imagemagick) and the drawn core from make layout
 set -e
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}" PDK=ihp-sg13g2
 work=build/pictures
 mkdir -p "$work" "${HOME:-/tmp}/.xschem"
 
-# schematic, light colours, zoomed out once so the notes below it fit
-printf 'xschem zoom_full\nxschem zoom_out\nxschem print svg %s\nexit\n' "$work/babad_ota.svg" >"$work/print.tcl"
-xschem -n -q -x --rcfile xschem/xschemrc --tcl "set dark_colorscheme 0" --script "$work/print.tcl" \
-  xschem/babad_ota.sch </dev/null >"$work/xschem.log" 2>&1
+# schematics, light colours, zoomed out once so the notes below them fit
+# with --script xschem 3.4.7 leaves the rcfile's library path out, so the project's folders are added here too
+for cell in babad_ota babad_fb; do
+  printf 'xschem zoom_full\nxschem zoom_out\nxschem print svg %s\nexit\n' "$work/$cell.svg" >"$work/print.tcl"
+  xschem -n -q -x --rcfile xschem/xschemrc \
+    --tcl "set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$PWD/xschem:$PWD/build/xschem" \
+    --script "$work/print.tcl" xschem/$cell.sch </dev/null >"$work/xschem.log" 2>&1
+  if grep -q 'MISSING SYMBOL' "$work/$cell.svg"; then
+    echo "pictures: a symbol of $cell is missing from its drawing" >&2
+    exit 1
+  fi
 
-# xschem 3.4.7 cannot evaluate the kit symbols' value expressions, which then run across the drawing
-grep -v '>R=expr_eng(\|>C={' "$work/babad_ota.svg" >"$work/babad_ota_clean.svg"
-rsvg-convert -w 4000 -b white "$work/babad_ota_clean.svg" -o "$work/babad_ota.png"
-magick "$work/babad_ota.png" -trim +repage -bordercolor white -border 20 -colors 16 doc/plots/babad_ota_schematic.png
+  # xschem 3.4.7 cannot evaluate the kit symbols' value expressions, which then run across the drawing
+  grep -v '>R=expr_eng(\|>C={' "$work/$cell.svg" >"$work/${cell}_clean.svg"
+  rsvg-convert -w 4000 -b white "$work/${cell}_clean.svg" -o "$work/$cell.png"
+  magick "$work/$cell.png" -trim +repage -bordercolor white -border 20 -colors 16 doc/plots/${cell}_schematic.png
+done
 
 # layout, drawing layers only
 python3 - build/layout/babad_ota.gds doc/plots/layout.png <<'PYTHON'

@@ -23,35 +23,34 @@ T {plus side} -500 -460 0 0 0.3 0.3 {}
 T {minus side} -500 840 0 0 0.3 0.3 {}
 T {select restore} -500 -80 0 0 0.3 0.3 {}
 T {gain one only} 620 100 0 0 0.3 0.3 {}
-
 C {babad_ladder.sym} -400 -300 0 0 {name=XLP}
 N -700 -340 -500 -340 {lab=inp}
 C {lab_pin.sym} -500 -260 0 0 {name=l3 lab=vss}
 N -300 -340 1000 -340 {lab=von}
 N -300 -280 -180 -280 {lab=tp1}
 N -180 -280 -180 -210 {lab=tp1}
-N -300 -300 -40 -300 {lab=tp2}
-N -40 -300 -40 -210 {lab=tp2}
-N -300 -320 100 -320 {lab=tp4}
-N 100 -320 100 -210 {lab=tp4}
+N -300 -300 20 -300 {lab=tp2}
+N 20 -300 20 -210 {lab=tp2}
+N -300 -320 220 -320 {lab=tp4}
+N 220 -320 220 -210 {lab=tp4}
 C {devices/pmos_lv.sym} -200 -180 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.8p ad=1.9p ps=21.52u pd=10.76u}
 C {lab_pin.sym} -220 -180 0 0 {name=l4 lab=selb1}
 N -180 -180 -150 -180 {lab=vdd}
 C {lab_pin.sym} -150 -180 2 0 {name=l5 lab=vdd}
-C {devices/pmos_lv.sym} -60 -180 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.9p ad=19p ps=118.36u pd=107.6u}
-C {lab_pin.sym} -80 -180 0 0 {name=l6 lab=selb2}
-N -40 -180 -10 -180 {lab=vdd}
-C {lab_pin.sym} -10 -180 2 0 {name=l7 lab=vdd}
-C {devices/pmos_lv.sym} 80 -180 0 0 {name=MP4 model=sg13_lv_pmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.8p ad=1.9p ps=21.52u pd=10.76u}
-C {lab_pin.sym} 60 -180 0 0 {name=l8 lab=selb4}
-N 100 -180 130 -180 {lab=vdd}
-C {lab_pin.sym} 130 -180 2 0 {name=l9 lab=vdd}
+C {devices/pmos_lv.sym} 0 -180 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.9p ad=19p ps=118.36u pd=107.6u}
+C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=selb2}
+N 20 -180 50 -180 {lab=vdd}
+C {lab_pin.sym} 50 -180 2 0 {name=l7 lab=vdd}
+C {devices/pmos_lv.sym} 200 -180 0 0 {name=MP4 model=sg13_lv_pmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.8p ad=1.9p ps=21.52u pd=10.76u}
+C {lab_pin.sym} 180 -180 0 0 {name=l8 lab=selb4}
+N 220 -180 250 -180 {lab=vdd}
+C {lab_pin.sym} 250 -180 2 0 {name=l9 lab=vdd}
 N -180 -150 -180 -120 {lab=vxp}
-N -40 -150 -40 -120 {lab=vxp}
-N 100 -150 100 -120 {lab=vxp}
+N 20 -150 20 -120 {lab=vxp}
+N 220 -150 220 -120 {lab=vxp}
 N -180 -120 1000 -120 {lab=vxp}
-C {capa.sym} 300 -90 0 0 {name=C1 m=1 value=25f}
-C {lab_pin.sym} 300 -60 0 0 {name=l10 lab=vss}
+C {capa.sym} 360 -90 0 0 {name=C1 m=1 value=25f}
+C {lab_pin.sym} 360 -60 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 -230 0 0 {name=CFP model=cap_cmim spiceprefix=X w=7.3u l=7.3u m=1}
 N 500 -340 500 -260 {lab=von}
 N 500 -200 500 -120 {lab=vxp}
@@ -59,40 +58,38 @@ C {sg13g2_pr/rppd.sym} 700 -90 0 0 {name=RCP model=rppd spiceprefix=X w=1u l=34.
 N 700 -60 700 -30 {lab=rcp}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CCP model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
 N 700 30 700 170 {lab=midp}
-
 C {devices/nmos_lv.sym} 680 200 0 0 {name=MSW model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.52p ad=0.76p ps=9.52u pd=4.76u}
 C {lab_pin.sym} 660 200 0 0 {name=l11 lab=selr1}
 N 700 200 730 200 {lab=vss}
 C {lab_pin.sym} 730 200 2 0 {name=l12 lab=vss}
-
 C {babad_ladder.sym} -400 700 2 1 {name=XLN}
 N -700 740 -500 740 {lab=inn}
 C {lab_pin.sym} -500 660 0 0 {name=l13 lab=vss}
 N -300 740 1000 740 {lab=vop}
 N -300 680 -180 680 {lab=tn1}
 N -180 680 -180 610 {lab=tn1}
-N -300 700 -40 700 {lab=tn2}
-N -40 700 -40 610 {lab=tn2}
-N -300 720 100 720 {lab=tn4}
-N 100 720 100 610 {lab=tn4}
+N -300 700 20 700 {lab=tn2}
+N 20 700 20 610 {lab=tn2}
+N -300 720 220 720 {lab=tn4}
+N 220 720 220 610 {lab=tn4}
 C {devices/pmos_lv.sym} -200 580 2 1 {name=MN1 model=sg13_lv_pmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.8p ad=1.9p ps=21.52u pd=10.76u}
 C {lab_pin.sym} -220 580 0 0 {name=l14 lab=selb1}
 N -180 580 -150 580 {lab=vdd}
 C {lab_pin.sym} -150 580 2 0 {name=l15 lab=vdd}
-C {devices/pmos_lv.sym} -60 580 2 1 {name=MN2 model=sg13_lv_pmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.9p ad=19p ps=118.36u pd=107.6u}
-C {lab_pin.sym} -80 580 0 0 {name=l16 lab=selb2}
-N -40 580 -10 580 {lab=vdd}
-C {lab_pin.sym} -10 580 2 0 {name=l17 lab=vdd}
-C {devices/pmos_lv.sym} 80 580 2 1 {name=MN4 model=sg13_lv_pmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.8p ad=1.9p ps=21.52u pd=10.76u}
-C {lab_pin.sym} 60 580 0 0 {name=l18 lab=selb4}
-N 100 580 130 580 {lab=vdd}
-C {lab_pin.sym} 130 580 2 0 {name=l19 lab=vdd}
+C {devices/pmos_lv.sym} 0 580 2 1 {name=MN2 model=sg13_lv_pmos spiceprefix=X w=100u l=0.13u ng=20 m=1 as=20.9p ad=19p ps=118.36u pd=107.6u}
+C {lab_pin.sym} -20 580 0 0 {name=l16 lab=selb2}
+N 20 580 50 580 {lab=vdd}
+C {lab_pin.sym} 50 580 2 0 {name=l17 lab=vdd}
+C {devices/pmos_lv.sym} 200 580 2 1 {name=MN4 model=sg13_lv_pmos spiceprefix=X w=10u l=0.13u ng=2 m=1 as=3.8p ad=1.9p ps=21.52u pd=10.76u}
+C {lab_pin.sym} 180 580 0 0 {name=l18 lab=selb4}
+N 220 580 250 580 {lab=vdd}
+C {lab_pin.sym} 250 580 2 0 {name=l19 lab=vdd}
 N -180 550 -180 520 {lab=vxn}
-N -40 550 -40 520 {lab=vxn}
-N 100 550 100 520 {lab=vxn}
+N 20 550 20 520 {lab=vxn}
+N 220 550 220 520 {lab=vxn}
 N -180 520 1000 520 {lab=vxn}
-C {capa.sym} 300 490 2 1 {name=C2 m=1 value=25f}
-C {lab_pin.sym} 300 460 0 0 {name=l20 lab=vss}
+C {capa.sym} 360 490 2 1 {name=C2 m=1 value=25f}
+C {lab_pin.sym} 360 460 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 630 2 1 {name=CFN model=cap_cmim spiceprefix=X w=7.3u l=7.3u m=1}
 N 500 740 500 660 {lab=vop}
 N 500 600 500 520 {lab=vxn}
@@ -100,7 +97,6 @@ C {sg13g2_pr/rppd.sym} 700 490 2 1 {name=RCN model=rppd spiceprefix=X w=1u l=34.
 N 700 460 700 430 {lab=rcn}
 C {sg13g2_pr/cap_cmim.sym} 700 400 2 1 {name=CCN model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
 N 700 370 700 230 {lab=midn}
-
 C {babad_select.sym} -300 -20 0 0 {name=XS4}
 N -700 -40 -400 -40 {lab=sel4}
 C {lab_pin.sym} -300 -100 0 0 {name=l21 lab=vdd}
@@ -117,15 +113,19 @@ C {lab_pin.sym} -300 300 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} -300 460 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} -200 360 2 0 {name=l29 lab=selr1}
 C {lab_pin.sym} -200 400 2 0 {name=l30 lab=selb1}
-
-T {100 um, 150 Ohm at ss 125 C, noise 18.8 nV/rtHz at gain two} -30 -260 0 0 0.2 0.2 {}
-T {10 um, little off capacitance on vxp} -170 -240 0 0 0.2 0.2 {}
-T {wire estimate, taps and gates} 315 -100 0 0 0.2 0.2 {}
+T {gain two, 100 um
+230 Ohm at ss 125 C} 60 -250 0 0 0.2 0.2 {}
+T {gains one and four, 10 um
+little off capacitance on vxp} -170 -250 0 0 0.2 0.2 {}
+T {wire estimate
+taps and gates} 375 -100 0 0 0.2 0.2 {}
 T {80 fF lead across rf, +3 deg} 515 -250 0 0 0.2 0.2 {}
 T {9 kOhm} 715 -100 0 0 0.2 0.2 {}
 T {1 pF, zero at 18 MHz} 715 -10 0 0 0.2 0.2 {}
-T {switch, floats off} 720 180 0 0 0.2 0.2 {}
-T {wire estimate, taps and gates} 315 480 0 0 0.2 0.2 {}
+T {4 um switch
+floats when off} 740 150 0 0 0.2 0.2 {}
+T {wire estimate
+taps and gates} 375 480 0 0 0.2 0.2 {}
 T {the pass devices are PMOS alone because an NMOS at 0.7 V under a 1.08 V gate is nearly off at ss and only adds capacitance
 only the selected device conducts, and it carries the OTA's gate current alone, so the gain is the ratio of unit counts
 at gain one the R-C branch across the inputs takes the high-frequency feedback factor from 1/2 towards 1/3} -700 960 0 0 0.25 0.25 {}
