@@ -387,6 +387,67 @@ Common-mode path through the feedback network
    at low frequency (-4.6 at typical), so no phase margin can be read there. The common-mode loop is now opened at
    the OTA outputs, where both paths start.
 
+Feedback network
+----------------
+
+The figures below are from ``signoff sim`` with the OTA core extracted and the other cells as schematics, on a
+configuration under ``build/`` that points at copies of the feedback network's netlist (2026-12-26), unless an entry
+names another run.
+
+Gate capacitance against noise
+   The three pass devices of each side add their capacitance to the OTA input, and the selected one adds its channel
+   noise in series with it. Transmission gates of a 40 um PMOS and a 5 um NMOS at every tap, on the 8 um ladder
+   units, took ``loop_dm`` at fast_hot from 66.0 to 59.4 deg. The NMOS has 0.38 V of gate drive at ss and 1.08 V
+   and only adds capacitance there, so the pass devices are PMOS alone. A 40 um PMOS at gain two still gave
+   19.49 nV/rtHz at slow_hot against the 19 nV/rtHz aim, because its channel noise at zero drain voltage is that of a
+   resistor about twice its 230 Ohm on-resistance (a plain 230 Ohm resistor in its place gave 18.93 nV/rtHz and a
+   440 Ohm one 19.46 nV/rtHz).
+
+   Attempts, gain two, phase margin at fast_hot and noise at slow_hot:
+
+   ===================================================== ========== ========== ============
+   ladder and pass devices                                margin     noise      a0, fast_hot
+                                                          deg        nV/rtHz    dB
+   ===================================================== ========== ========== ============
+   8 um units, no pass devices (the design before)        66.0       18.37      61.4
+   8 um units, 40 um PMOS and 5 um NMOS at every tap      59.4
+   5 um units, 40 um PMOS at every tap                    63.6       19.50      61.5
+   4 um units, 40 um PMOS at gain two, 10 um elsewhere    66.5       19.49      61.5
+   4 um units, 80 um PMOS at gain two, 10 um elsewhere    64.2       18.92      61.4
+   T = 8.1 kOhm, 4 um units, 40 um PMOS at gain two       67.8       18.90      60.9
+   T = 7.5 kOhm, 4 um units, 40 um PMOS at gain two       68.6       18.50      60.5
+   kept: 5 um units, 100 um PMOS at gain two, 10 um       68.1       18.82      61.4
+   elsewhere, 80 fF across each Rf
+   ===================================================== ========== ========== ============
+
+   A lower T buys both margin and noise, but at 7.5 kOhm it costs 1 dB of open-loop gain at fast_hot, which the
+   0.72 V input row cannot spare (60.8 dB before at slow_hot_lowrc). T stays at 9 kOhm. The narrower units cut the
+   ladder's own rppd capacitance, which cost 6 deg before, by about 2.3 times (66.0 to 69.8 deg with no pass
+   devices). The lead capacitor across each Rf, from the OTA input to the opposite output, offsets the capacitance
+   on the feedback node (80 fF gave 3.3 deg more than none at gain two, and 40 fF 1.8 deg), and its pole with Rf
+   lies above 300 MHz. The kept row is from the real feedback network in ``signoff/babad.toml`` (``signoff sim`` of
+   ``loop_dm`` and ``noise``, 2026-12-26).
+
+Gain one's margin
+   With no help, gain one crossed at 89 MHz with 52.7 deg at fast_hot (80 um pass device at gain two, 10 um at gain
+   one). The lead capacitor alone gave 57.0 deg at 40 fF. An ideal 9 kOhm and 1 pF in series on each side, joined
+   by a switch across the OTA inputs, gave 64.4 deg; with the kit's rppd, cmim and a 4 um NMOS switch 62.8 deg, and
+   61.5 deg at slow_hot_lowrc. With the lead capacitor at 80 fF the same branch gives 66.0 deg at fast_hot, 64.7 deg
+   at slow_hot_lowrc and 66.9 deg at slow_cold. 4.5 kOhm with 2 pF gave more margin at fast_hot (67.6 deg) but
+   less at slow_cold (67.1 against 71.8 deg for 9 kOhm with 2 pF), and twice the capacitor area.
+
+Select restorers' leakage
+   The first select restorers copied the pd restorer of the bias generator, and at ff, 1.32 V and 125 C each leaked
+   about 50 nA, which took the power-down current from 1.72 to 1.91 uA (``supply`` at fast_hot). A short NMOS leaks
+   least in this kit, so the inverters keep L = 0.13 um on their NMOS with smaller widths and put their PMOS at
+   0.26 um. Each restorer now leaks about 12 nA and the power-down current is 1.79 uA. Lengthening the NMOS to
+   0.3 um raised one restorer's leakage from 49 to 119 nA.
+
+Gap before each tap
+   The first ladder generator left out the wire from the unit before each tap to the tap, so each ladder was four
+   pieces. ``model/predict.py``'s string reader stopped at the open node; the generator now always joins a unit to
+   the next.
+
 Bias
 ----
 

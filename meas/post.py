@@ -145,6 +145,53 @@ def wake(folder):
             "ready_margin_ns": lowest([wake_margin, recover_margin]) * 1e9}
 
 
+HOLD_AVERAGE = 20e-9
+HOLD_CHECK = 100e-9
+
+
+def held_value(time, vod, end, name):
+    """Output averaged over the last 20 ns before end; the last 100 ns must lie within the settling band."""
+    final = window_average(time, vod, end - HOLD_AVERAGE, end)
+    inside = (time >= end - HOLD_CHECK) & (time <= end)
+    if not np.any(inside):
+        raise MeasureError(f"{name} holds no samples before {end * 1e9:.1f} ns")
+    if np.max(np.abs(vod[inside] - final)) > SETTLE_FRACTION * abs(final):
+        raise MeasureError(f"{name}: the output still moves in the 100 ns before {end * 1e9:.1f} ns")
+    return final
+
+
+def gain_change(folder):
+    time, vod, sel1, sel4, ready = load(folder, "change.txt", "vod", "sel1", "sel4", "ready")
+    _, pd = load(folder, "change.txt", "pd")
+    threshold = pd[0] / 2
+
+    # the make edges: sel4 rises for gain four, then sel1 rises again for gain one
+    up = rising_edge(time, sel4, threshold, time[0])
+    released = np.nonzero((time > up) & (sel1 < threshold))[0]
+    if len(released) == 0:
+        raise MeasureError("sel1 never falls after the change to gain four")
+    down = rising_edge(time, sel1, threshold, time[released[0]])
+    figures = {}
+    margins = []
+    for label, start, end in (("up", up, down), ("down", down, time[-1])):
+        final = held_value(time, vod, end, f"gain change {label}")
+        settle = settling_time(time[time < end], vod[time < end], final, SETTLE_FRACTION * abs(final), start)
+        if settle is None:
+            raise MeasureError(f"gain change {label} ends outside its band")
+        cleared = np.nonzero((time >= start) & (time < end) & (ready < threshold))[0]
+        if len(cleared) == 0:
+            raise MeasureError(f"ready is not cleared at the change {label}")
+        ready_rise = rising_edge(time, ready, threshold, time[cleared[0]])
+        if ready_rise > end:
+            raise MeasureError(f"ready does not rise before the next change after the change {label}")
+        figures[f"settle_{label}_ns"] = settle * 1e9
+        figures[f"vod_{label}_v"] = final
+        margins.append(ready_rise - (start + settle))
+    figures["settle_ns"] = max(figures["settle_up_ns"], figures["settle_down_ns"])
+    figures["ready_margin_ns"] = lowest(margins) * 1e9
+    return figures
+
+
 def noise(folder):
     _, onoise = load(folder, "noise.txt", "onoise_spectrum")
     _, vod, vid = load(folder, "gain.txt", "vod", "vid")
@@ -332,6 +379,7 @@ BENCHES = {
     "bias_start": bias_start,
     "offset": offset,
     "distortion": distortion,
+    "gain_change": gain_change,
 }
 
 
