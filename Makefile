@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DEVICES := build/xschem/devices/nmos_lv.sym build/xschem/devices/pmos_lv.sym
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := closed_loop loop_dm loop_cm step wake noise distortion supply bias_start offset model
+BENCHES := closed_loop loop_dm loop_cm step wake gain_change noise distortion supply bias_start offset model
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
 .PHONY: all venv netlist layout ctrl model flow rules gmid predict typical crossings analysis offset-trace pictures test \
