@@ -24,7 +24,7 @@ vreset rst_n 0 pwl(0 0 5n 0 5.2n {vdd_digital})
 ven en 0 pwl(0 0 23n 0 23.5n {vdd_digital})
 vgain1 gain_1 0 pwl(0 0 701n 0 701.5n {vdd_digital} 1301n {vdd_digital} 1301.5n 0)
 vgain0 gain_0 0 0
-xctrl dvdd 0 clk rst_n en gain_1 gain_0 dvdd 0 0 dvdd dvdd pd sel1 sel2 sel4 ready babad_ctrl
+xctrl dvdd 0 clk rst_n en gain_0 gain_1 dvdd 0 0 dvdd dvdd pd sel1 sel2 sel4 ready babad_ctrl
 xreadyload ready_buffered ready dvdd 0 sg13g2_buf_1
 
 .control
