@@ -33,7 +33,11 @@ vclock clock_source 0 pulse(0 {vdd_digital} 10n 0.2n 0.2n 9.8n 20n 12)
 xclockbuf clk clock_source neighbour_dvdd 0 sg13g2_buf_2
 vreset rst_n 0 pwl(0 0 5n 0 5.2n {vdd_digital})
 ven en 0 0
-xctrl dvdd 0 clk rst_n en dvdd 0 0 dvdd dvdd controller_pd ready babad_ctrl
+* gain code 1 (gain two); the selects reach no pin of the macro, and each drives 5 fF
+xctrl dvdd 0 clk rst_n en dvdd 0 dvdd 0 0 dvdd dvdd controller_pd sel1 sel2 sel4 ready babad_ctrl
+csel1 sel1 0 5f
+csel2 sel2 0 5f
+csel4 sel4 0 5f
 xreadyload ready_buffered ready neighbour_dvdd 0 sg13g2_buf_1
 
 * the macro's pd pin, 4.3 fF with pd low and 0.5 fF with pd high (ac at typical)

@@ -7,7 +7,8 @@ Miller OTA with an NMOS input pair and a nulling resistor sits inside an rppd fe
 Rf = 6 kOhm per side, 10 and 20 of 30 identical 300 Ohm units). A differential difference pair holds the output
 common mode, and a beta-multiplier bias generator feeds every block and opens every path from vdd to vss in
 power-down. A small controller, ``babad_ctrl``,
-turns the sensor chip's enable into ``pd`` and raises ``ready`` once the driver has had its wake-up time.
+turns the sensor chip's enable into ``pd``, decodes the gain code into three tap selects and raises ``ready`` once
+the driver has had its wake-up time.
 
 Ports
 -----
@@ -49,12 +50,18 @@ Ports
    * - en
      - input
      - enable from the sensor chip, asynchronous to clk
+   * - gain[1:0]
+     - input
+     - gain code, synchronous to clk: 0 gain one, 1 gain two, 2 gain four, 3 keeps the last legal gain
    * - wake_cycles[4:0]
      - input
      - wake-up time in clock periods, static; 25 gives 500 ns, and 0 acts as 1
    * - pd
      - output
      - to the macro's pd pin
+   * - sel1, sel2, sel4
+     - output
+     - tap selects of gains one, two and four; sel2 is high out of reset
    * - ready
      - output
      - high while the driver is settled
@@ -74,6 +81,54 @@ inverted, so it falls on the third rising clock edge after ``en`` rises. A count
 and ``ready`` is cleared on the same edge. Nothing but the synchroniser reads ``en``, so an enable pulse either
 passes it whole or is not seen at all.
 
+The gain code is registered while the synchronised enable is high and decoded into one select. A change makes before
+it breaks. The new select rises on the edge after the code is registered, and the old one falls on the next edge
+whatever ``pd`` does, so at least one select is high at every instant and two are high for exactly one period.
+``ready`` is cleared on the edge at which the new select rises and set ``wake_cycles`` periods after the old one
+falls. Code 3 changes nothing. The macro has no select pins yet, so in the wake and supply benches each select
+drives 5 fF and the code is tied to gain two.
+
+.. list-table:: A gain change from gain two to gain four with ``pd`` low (code 2 applied before edge 0)
+   :header-rows: 1
+
+   * - rising edge
+     - code register
+     - sel2
+     - sel4
+     - ready
+   * - before 0
+     - 1
+     - 1
+     - 0
+     - 1 once settled
+   * - 0
+     - 2
+     - 1
+     - 0
+     - unchanged
+   * - 1
+     - 2
+     - 1
+     - 1
+     - cleared
+   * - 2
+     - 2
+     - 0
+     - 1
+     - 0, count starts
+   * - 2 + wake_cycles
+     - 2
+     - 0
+     - 1
+     - set
+
+A make waits while ``pd`` is high and on the edge at which ``pd`` rises, so power-down never holds two selects. In
+power-down the selects keep their value and the code register holds. A code applied in power-down is registered on
+the edge at which ``pd`` falls, its select rises on the next edge and the old one falls on the one after, and
+``ready`` then counts from that fall. A make on the edge before ``pd`` rises has its break on the edge at which
+``pd`` rises. Reset raises ``sel2`` at once and clears ``sel1`` and ``sel4`` through the register ``reset_done`` one
+register delay later, so a select stays high while reset is entered as well.
+
 .. list-table:: Registers of ``babad_ctrl``
    :header-rows: 1
 
@@ -86,12 +141,27 @@ passes it whole or is not seen at all.
    * - pd
      - 1
      - not en_sync
+   * - code[1:0]
+     - 1
+     - gain while en_sync is high, else held
+   * - target[2:0]
+     - sel2
+     - the decoded code at a make, else held
+   * - sel1, sel2, sel4
+     - sel2 (sel1 and sel4 cleared by reset_done)
+     - target while two are high (break), the old select and the decoded code at a make, else held
+   * - reset_done
+     - 0
+     - 1
    * - count[4:0]
      - 0
-     - 0 while pd is high, else count + 1 until count + 1 reaches wake_cycles
+     - 0 while pd is high or two selects are high, else count + 1 until count + 1 reaches wake_cycles
    * - ready
      - 0
-     - en_sync and not pd and count + 1 at least wake_cycles
+     - en_sync and not pd and one select high and no make and count + 1 at least wake_cycles
+
+A make happens on an edge at which en_sync is high, pd is low, one select is high and the decoded code is legal
+and differs from target.
 
 Conditions
 ----------
@@ -845,12 +915,12 @@ Area
      - 18532 um2 (203.2 x 91.2 um), 1482 fF of extracted wiring
      - Magic layout, kit DRC clean, LVS match
    * - babad_ctrl, placed and routed
-     - 998 um2 of cells (68 cells) in a 100.8 x 102.1 um core, 9.7 % used; the die is 141.1 x 147.4 um with the
-       stock power ring
-     - stock OpenROAD flow, flow bench
+     - 2052 um2 of cells (142 cells, 18 flip-flops) in a 100.8 x 102.1 um core, 19.9 % used; the die is
+       141.1 x 147.4 um with the stock power ring
+     - stock OpenROAD flow, one run of ``sh flow/run.sh`` on the controller with the gain selects
    * - babad_ctrl, netlist in the wake bench
-     - 784 um2 of cells (45 cells, 9 flip-flops)
-     - Yosys on the typical Liberty
+     - 1662 um2 of cells (99 cells, 18 flip-flops)
+     - Yosys on the typical Liberty (``make ctrl``)
    * - babad_cmfb, babad_bias, babad_fb
      - not drawn
      - schematic
@@ -1074,8 +1144,9 @@ and an operating point that carries no bias current is refused.
    * - logic
      - Icarus run of the self-checking testbench below, three copies side by side
    * - reset
-     - Icarus run of six controllers from the unknown power-up state, inputs at x, 0 or 1 in reset and en low or
-       high after release; counts pd and ready at x or z after release
+     - Icarus run of six controllers from the unknown power-up state, inputs at x, 0 or 1 in reset, and en low or
+       high and a gain code of 0, 2 or 3 after release; counts every output at x or z, before the first edge, in
+       reset and at each of the 37 edges after release
    * - flow
      - the stock OpenROAD flow on the controller at 50 MHz (CORNERS = slow fast, 5 % derate in the constraints),
        then OpenSTA on the routed netlist and its parasitics with one Liberty at a time (slow 1.08 V 125 C, fast
@@ -1086,15 +1157,19 @@ and an operating point that carries no bias current is refused.
 
    * - copy
      - wake_cycles
-     - modelled settling time
+     - modelled settling after pd falls
+     - modelled settling after a select changes
    * - the specification's wake-up
      - 25
+     - 500 ns
      - 500 ns
    * - slowest transistor wake-up (slow_hot)
      - 5
      - 86 ns
+     - 86 ns
    * - setting of 0
      - 0
+     - 20 ns
      - 20 ns
 
 .. list-table:: Failures the controller testbench counts
@@ -1102,17 +1177,22 @@ and an operating point that carries no bias current is refused.
 
    * - check
      - counted when
-   * - ready against pd
-     - ready is high while pd is high, seen at the falling clock edge
+   * - ready against the count
+     - at any edge, ready differs from the bench's own count, which is high exactly when pd is low, one select is
+       high and wake_cycles edges (at least one) have passed since the last fall of pd or of a select
    * - ready against the driver
      - ready rises before the modelled output has settled
-   * - ready late
-     - ready is still low more than wake_cycles + 1 periods after pd fell
-   * - ready cleared
-     - ready falls on an edge at which pd does not rise
+   * - no select
+     - no select is high, at any instant
+   * - make before break
+     - a select rises on the edge at which another falls, two rise on one edge, three are high, two are high for
+       more than one period, the new select falls at the break, or a select rises while pd is high
+   * - two selects in power-down
+     - two selects are high while pd is high, seen at the falling clock edge
    * - reset
-     - pd is not high or ready not low in reset, and for four edges after release with en low and two with en high;
-       also reset with ready high and in the middle of a count
+     - pd is not high, ready not low or the selects other than sel2 alone in reset, and for four edges after
+       release with en low (and code 0 applied) and two with en high; also reset with ready high, in the middle of
+       a count, at gain four and during a change
    * - en pulses
      - pulses of 0.4, 1 and 1.6 periods, high from low and low from high, starting 0, 0.1, 5, 10, 15 and 19.9 ns
        after an edge: pd either stays still, and ready with it, or makes one excursion that matches the edges that
@@ -1120,3 +1200,19 @@ and an operating point that carries no bias current is refused.
    * - en falling during the count
      - en falls half a period after pd fell, in the middle of the count and at the last moment that can still stop
        ready: pd must rise three edges after en falls and ready must not rise
+   * - gain codes
+     - codes 3, 0, 3, 2, 3, 1, 1, 2, 0, 1 in turn with the driver settled, which covers the six changes between
+       legal codes, the illegal code at each select and a repeated code: the old select alone is high after the
+       edge that registers the code, both after the next edge and the new one alone after the one after that; code
+       3 and a repeated code move nothing
+   * - a change during the count
+     - a new code half a period after pd fell, in the middle of the count, and where its make falls on the edge
+       before or on the edge at which ready would rise
+   * - a change in power-down
+     - a code applied while pd is high: the select keeps its value in power-down and the new one rises on the
+       first edge with pd low; with code 3 applied after it, the select stays
+   * - a change near the rise of pd
+     - codes whose make would fall from two edges before to three edges after the edge at which pd rises: a make
+       before that edge completes, one on or after it waits for the next fall of pd
+   * - a code at every edge
+     - fifteen codes on consecutive edges, then the last one held: the select settles to the decoded code

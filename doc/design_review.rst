@@ -253,7 +253,10 @@ gain was then worked through by hand and by two runs on the drawn core.
      - serious
      - An independent cycle count is the bench's reference, so early and late by one period both fail, and the
        reset test checks every edge.
-     - not built yet: it comes with the controller's gain selects
+     - ``logic.failures``, whose reference counts edges from the last fall of pd or of a select and checks ready
+       at every edge; ``reset.unknown_outputs`` at each of the 37 edges after release. A controller with one more
+       register stage before ready gave 235 failures and one whose ready came a period early 1276 (variants run
+       once, not kept as faults)
    * - 26
      - The supply bench left the controller out. On its own supply at fast_hot it drew 13.3 uA with the clock
        running and 1.22 uA with the clock stopped.
@@ -323,7 +326,9 @@ gain was then worked through by hand and by two runs on the drawn core.
        whole power-down.
      - moderate
      - A pending break completes on the next edge whatever pd does.
-     - not built yet: it comes with the controller's gain selects
+     - ``logic.failures``, with codes whose make would fall from two edges before to three edges after the edge at
+       which pd rises, and a failure wherever two selects are high with pd high. A make waits on the edge at which
+       pd rises as well, so a break can coincide with the rise of pd but never follow it
 
 Review of the headroom and distortion plan
 ------------------------------------------

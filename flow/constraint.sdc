@@ -23,6 +23,7 @@ set_output_delay {*}$outside $io_delay [all_outputs]
 # en is asynchronous and enters the two-flop synchroniser, whose first stage alone is left untimed
 set_false_path -from [get_ports en] -to [get_cells en_meta*]
 
-# rst_n may be released at any phase of clk. On the first edge after release every register
-# but the first synchroniser stage loads its reset value again, so recovery and removal are not timed.
+# rst_n may be released at any phase of clk. On the first edge after release every register but
+# the first synchroniser stage and reset_done loads its reset value again, and sel1 and sel4, which
+# reset_done releases, load zero until pd has fallen, so recovery and removal from rst_n are not timed.
 set_false_path -from [get_ports rst_n]

@@ -66,3 +66,29 @@ def test_a_constant_fails():
 def test_garbled_input_fails(text):
     with pytest.raises(NetlistError):
         write_subcircuit(text, LIBRARY)
+
+
+BUS_MODULE = """
+module top(\\code[0] , \\code[1] , sel);
+  input \\code[0] ;
+  input \\code[1] ;
+  output sel;
+  sg13g2_inv_1 _1_ (
+    .A(\\code[1] ),
+    .Y(sel)
+  );
+  sg13g2_inv_1 _2_ (
+    .A(\\code[0] ),
+    .Y(_0_)
+  );
+endmodule
+"""
+
+
+def test_bus_bits_keep_the_header_order():
+    lines = write_subcircuit(BUS_MODULE, LIBRARY).splitlines()
+    assert lines[0] == ".subckt top vdd vss code_0 code_1 sel"
+    assert lines[1] == "x1 sel code_1 vdd vss sg13g2_inv_1"
+    reordered = BUS_MODULE.replace("top(\\code[0] , \\code[1] ,", "top(\\code[1] , \\code[0] ,")
+    assert reordered != BUS_MODULE
+    assert write_subcircuit(reordered, LIBRARY).splitlines()[0] == ".subckt top vdd vss code_1 code_0 sel"

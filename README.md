@@ -19,13 +19,14 @@ beta-multiplier bias generator feeds every block and shuts the macro down on `pd
                                      │
                     babad_cmfb ◄──── outp, outn, vocm
  pd ──► babad_bias ──► vbn, vbp, pdr, pdb to every block
- clk, rst_n, en, wake_cycles ──► babad_ctrl ──► pd, ready
+ clk, rst_n, en, gain, wake_cycles ──► babad_ctrl ──► pd, sel1, sel2, sel4, ready
 ```
 
 A small controller, `babad_ctrl` (SystemVerilog on the sg13g2 standard cells), synchronises the sensor chip's
 enable, drives `pd` from a register, and raises `ready` exactly `wake_cycles` clock periods (25 at 50 MHz, 500 ns)
-after `pd` falls. A Verilog-A model of the driver, compiled by OpenVAF, is fitted to the transistor blocks at each
-corner.
+after `pd` falls. It also decodes a two-bit gain code into the selects of gains one, two and four, make before
+break, for the gain taps that the feedback network does not have yet. A Verilog-A model of the driver, compiled by
+OpenVAF, is fitted to the transistor blocks at each corner.
 
 The OTA core is drawn (`layout/babad_ota.tcl`, 203 x 91 um, 18532 um2) and every row of the driver runs on its
 extracted netlist. The CMFB, the bias generator and the feedback network are xschem schematics.
