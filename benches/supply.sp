@@ -2,7 +2,7 @@ babad supply current, active and in power-down, and the controller's current on 
 
 * power-down is held twice: with pd at vdd, then with pd at 1.08 V as from a
 * digital supply below vdd. The power-down figure adds to the vdd current what
-* every other source delivers into the macro. Current that leaves through a
+* every other source delivers into the macro, the selects' sources too. Current that leaves through a
 * signal pin came from vdd and is counted there once
 .include "$ROOT/spice/babad.spice"
 .include "$ROOT/build/ctrl/babad_ctrl.spice"
@@ -37,11 +37,12 @@ vclock clock_source 0 pulse(0 {vdd_digital} 10n 0.2n 0.2n 9.8n 20n 12)
 xclockbuf clk clock_source neighbour_dvdd 0 sg13g2_buf_2
 vreset rst_n 0 pwl(0 0 5n 0 5.2n {vdd_digital})
 ven en 0 0
-* gain code 1 (gain two); the selects reach no pin of the macro, and each drives 5 fF
-xctrl dvdd 0 clk rst_n en dvdd 0 dvdd 0 0 dvdd dvdd controller_pd sel1 sel2 sel4 ready babad_ctrl
-csel1 sel1 0 5f
-csel2 sel2 0 5f
-csel4 sel4 0 5f
+* gain code 1 (gain two); the controller's selects reach no pin of the macro, and each drives 5 fF
+xctrl dvdd 0 clk rst_n en dvdd 0 dvdd 0 0 dvdd dvdd controller_pd controller_sel1 controller_sel2 controller_sel4
++ ready babad_ctrl
+csel1 controller_sel1 0 5f
+csel2 controller_sel2 0 5f
+csel4 controller_sel4 0 5f
 xreadyload ready_buffered ready neighbour_dvdd 0 sg13g2_buf_1
 
 * the macro's pd pin, 4.3 fF with pd low and 0.5 fF with pd high (ac at typical)
@@ -52,6 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save pd vsup#branch vcm#branch vpd#branch vsp#branch vsn#branch vdig#branch controller_pd clk
++ vsel1#branch vsel2#branch vsel4#branch
 
 * at slow_cold neither gmin nor source stepping finds the operating point
 * with the controller in the circuit, and the default transient op (100 ns
@@ -64,6 +66,9 @@ let ipd = -vpd#branch
 let iinp = -vsp#branch
 let iinn = -vsn#branch
 let idigital = -vdig#branch
-wrdata supply.txt ivdd ivocm ipd iinp iinn pd idigital controller_pd clk
+let isel1 = -vsel1#branch
+let isel2 = -vsel2#branch
+let isel4 = -vsel4#branch
+wrdata supply.txt ivdd ivocm ipd iinp iinn pd idigital controller_pd clk isel1 isel2 isel4
 .endc
 .end

@@ -11,10 +11,6 @@ vsp sp 0 0.878125
 vsn sn 0 0.621875
 rsp sp inp 50
 rsn sn inn 50
-* gain two
-vsel1 sel1 0 0
-vsel2 sel2 0 {vdd_digital}
-vsel4 sel4 0 0
 xdut vdd 0 inp inn outp outn vocm pd sel1 sel2 sel4 babad
 cloadp outp 0 1p
 cloadn outn 0 1p
@@ -25,11 +21,8 @@ vclock clock_source 0 pulse(0 {vdd_digital} 10n 0.2n 0.2n 9.8n 20n)
 xclockbuf clk clock_source dvdd 0 sg13g2_buf_2
 vreset rst_n 0 pwl(0 0 5n 0 5.2n {vdd_digital})
 ven en 0 pwl(0 0 23n 0 23.5n {vdd_digital})
-* gain code 1 (gain two); the selects reach no pin of the macro, and each drives 5 fF
+* gain code 1 (gain two)
 xctrl dvdd 0 clk rst_n en dvdd 0 dvdd 0 0 dvdd dvdd pd sel1 sel2 sel4 ready babad_ctrl
-csel1 sel1 0 5f
-csel2 sel2 0 5f
-csel4 sel4 0 5f
 xreadyload ready_buffered ready dvdd 0 sg13g2_buf_1
 
 * second release: both outputs held at 0.1 V until pd falls

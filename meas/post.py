@@ -252,6 +252,7 @@ def delivered(ivdd, pins):
 def supply(folder):
     time, ivdd, ivocm, ipd, iinp, iinn, pd, idigital, controller_pd, clock = load(
         folder, "supply.txt", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd", "idigital", "controller_pd", "clk")
+    selects = load(folder, "supply.txt", "isel1", "isel2", "isel4")[1:]
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     digital = float(os.environ.get("SIGNOFF_VDD_DIGITAL", "nan"))
 
@@ -262,7 +263,7 @@ def supply(folder):
         seen = window_average(time, pd, begin, end)
         if not abs(seen - level) < 0.02:
             raise MeasureError(f"pd is {seen:.3f} V in window {name}, not {level:.3f} V")
-    total = delivered(ivdd, (ivocm, ipd, iinp, iinn))
+    total = delivered(ivdd, (ivocm, ipd, iinp, iinn, *selects))
     active, active_drift = settled_average(time, ivdd, *windows["active"][:2], "active")
     down = {name: settled_average(time, total, *windows[name][:2], name) for name in ("pd_vdd", "pd_low")}
 

@@ -314,12 +314,14 @@ def test_delivered_current_counts_each_path_once():
     assert post.delivered(ivdd, (np.array([10e-6]), np.array([10e-6]))) == pytest.approx(21.5e-6)
 
 
-SUPPLY_COLUMNS = ["time", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd", "idigital", "controller_pd", "clk"]
+SUPPLY_COLUMNS = ["time", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd", "idigital", "controller_pd", "clk",
+                  "isel1", "isel2", "isel4"]
 
 
 def supply_record(vdd=1.32, holds=(1.0e-6, 1.1e-6), ramp=0.0, leak=1e-6, leak_ramp=0.0, pulses=12):
-    """A supply bench record: 1.2 mA active, then the two holds, each with 0.2 uA into either input, and the
-    controller at its leak plus a triangular 20 fC spike at every clock edge."""
+    """A supply bench record: 1.2 mA active, then the two holds, each with 0.2 uA into either input and 50 nA into
+    sel2 while 10 nA leave through sel1, and the controller at its leak plus a triangular 20 fC spike at every
+    clock edge."""
     edges = [10e-9 + 20e-9 * k + half for k in range(pulses) for half in (0.0, 10e-9)]
     dense = [edge + np.linspace(-0.5e-9, 0.5e-9, 101) for edge in edges]
     steps = [0.999e-6, 1e-6, 1.005e-6, 500.999e-6, 501e-6, 501.005e-6]
@@ -338,7 +340,10 @@ def supply_record(vdd=1.32, holds=(1.0e-6, 1.1e-6), ramp=0.0, leak=1e-6, leak_ra
     corners = [(edge + step, level) for edge in edges[0::2]
                for step, level in ((0, 0), (0.2e-9, 1.08), (10e-9, 1.08), (10.2e-9, 0))]
     clock = np.interp(time, [0] + [c[0] for c in corners], [0] + [c[1] for c in corners]) if pulses else 0 * time
-    columns = [time, ivdd, ivocm, ipd, source, source, pd, idigital, np.full_like(time, 1.08), clock]
+    select_in = np.where(time < 1e-6, 0.0, 5e-8)
+    select_out = np.where(time < 1e-6, 0.0, -1e-8)
+    columns = [time, ivdd, ivocm, ipd, source, source, pd, idigital, np.full_like(time, 1.08), clock,
+               select_out, select_in, 0 * time]
     return np.column_stack(columns)
 
 
@@ -358,23 +363,23 @@ def test_supply_figures_of_a_known_record(tmp_path, supply_corner, holds):
     write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(holds=holds))
     figures = post.supply(str(tmp_path))
     assert figures["idd_ma"] == pytest.approx(1.2, rel=1e-6)
-    assert figures["ipd_ua"] == pytest.approx(1.1, rel=1e-6)
+    assert figures["ipd_ua"] == pytest.approx(1.15, rel=1e-6)
     # 1 uA of leak and 20 spikes of 20 fC in 200 ns, which a mean of the samples would overstate
     assert figures["digital_pd_ua"] == pytest.approx(3.0, rel=1e-3)
     assert figures["digital_leak_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_a_window_that_still_moves_fails(tmp_path, supply_corner):
-    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(ramp=drift_ramp(0.012, 1e-6)))
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(ramp=drift_ramp(0.012, 1.05e-6)))
     with pytest.raises(MeasureError, match="pd_vdd"):
         post.supply(str(tmp_path))
 
 
 def test_a_window_just_inside_the_drift_limit_passes(tmp_path, supply_corner):
-    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(ramp=drift_ramp(0.0095, 1e-6)))
+    write_table(tmp_path / "supply.txt", SUPPLY_COLUMNS, supply_record(ramp=drift_ramp(0.0095, 1.05e-6)))
     figures = post.supply(str(tmp_path))
     assert figures["pd_vdd_drift_pct"] == pytest.approx(0.95, rel=1e-3)
-    assert figures["ipd_ua"] == pytest.approx(1.1, rel=1e-6)
+    assert figures["ipd_ua"] == pytest.approx(1.15, rel=1e-6)
 
 
 @pytest.mark.parametrize("moved, fails", [(5e-12, False), (20e-12, True)])
