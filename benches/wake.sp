@@ -37,28 +37,24 @@ vlow low 0 0.1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn vocm pd ready
-
-* active operating point at the same input; with the digital supply at zero
-* pd floats near vss (at most 0.12 V), low enough for the driver to be active
-let digital = @vdig[dc]
-alter vdig dc = 0
-op
-let vod = v(outp) - v(outn)
-wrdata op_ref.txt vod pd
-alter vdig dc = $&digital
+save outp outn inp inn vocm pd ready
 
 * the transient starts in reset, so in power-down. pd falls on the third
-* clock edge after en and ready 500 ns later; the step is held to 1 ns
+* clock edge after en and ready 500 ns later; the step is held to 1 ns. The
+* selects come from the controller too, so no operating point without it
+* gives the active output: each release is judged against its own output
+* held over the last 100 ns, which must be twice the input at the pins
 tran 0.1n 650n 0 1n
 let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
 let vcm_err = (v(outp) + v(outn)) / 2 - v(vocm)
-wrdata wake.txt vod pd vcm_err ready
+wrdata wake.txt vod vid pd vcm_err ready
 
 alter vforce dc = 1
 tran 0.1n 650n 0 1n
 let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
 let vcm_err = (v(outp) + v(outn)) / 2 - v(vocm)
-wrdata recover.txt vod pd vcm_err ready
+wrdata recover.txt vod vid pd vcm_err ready
 .endc
 .end

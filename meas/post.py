@@ -24,6 +24,9 @@ from meas.core import (
 SETTLE_FRACTION = 1e-3
 BIAS_FRACTION = 1e-2
 WAKE_LIMIT = 500e-9
+# the gain of the driver at the end of a wake record, against the selected gain of two
+NOMINAL_GAIN = 2.0
+GAIN_TOLERANCE = 0.01
 DRIFT_FRACTION = 1e-2
 # at -40 C about 0.1 nA of power-down leakage still creeps by a few pA after 500 us, which the 1 % would refuse
 DRIFT_FLOOR = 10e-12
@@ -121,26 +124,30 @@ def step(folder):
             "slew_vus": slew / 2 / 1e6}
 
 
-def wake_settling(folder, name, final):
-    time, vod, pd, vcm_err, ready = load(folder, name, "vod", "pd", "vcm_err", "ready")
+def wake_settling(folder, name):
+    time, vod, vid, pd, vcm_err, ready = load(folder, name, "vod", "vid", "pd", "vcm_err", "ready")
     release = falling_edge(time, pd)
     if time[-1] < release + WAKE_LIMIT:
         raise MeasureError(f"{name} ends less than {WAKE_LIMIT * 1e9:.0f} ns after release")
+
+    # the output held at the end must be the active driver's, twice the input at the pins
+    final = held_value(time, vod, time[-1], name)
+    gain = final / window_average(time, vid, time[-1] - HOLD_AVERAGE, time[-1])
+    if abs(gain / NOMINAL_GAIN - 1) > GAIN_TOLERANCE:
+        raise MeasureError(f"{name} ends at a gain of {gain:.4f}, not that of the active driver")
     settle = settling_time(time, vod, final, SETTLE_FRACTION * abs(final), release)
-    if settle is None:
-        print(f"note: {name} ends outside the band of the active operating point", file=sys.stderr)
-        settle = time[-1] - release
     at_limit = np.interp(release + WAKE_LIMIT, time, vcm_err)
 
     # ready is judged against the digital level that pd starts at
     ready_rise = rising_edge(time, ready, pd[0] / 2, release)
-    return settle, at_limit, ready_rise - (release + settle)
+    return final, settle, at_limit, ready_rise - (release + settle)
 
 
 def wake(folder):
-    (final,) = single(folder, "op_ref.txt", "vod")
-    settle, cm_error, wake_margin = wake_settling(folder, "wake.txt", final)
-    recover, _, recover_margin = wake_settling(folder, "recover.txt", final)
+    final, settle, cm_error, wake_margin = wake_settling(folder, "wake.txt")
+    recovered, recover, _, recover_margin = wake_settling(folder, "recover.txt")
+    if abs(recovered - final) > SETTLE_FRACTION * abs(final):
+        raise MeasureError("the two releases end at different outputs")
     return {"settle_ns": settle * 1e9, "recover_ns": recover * 1e9, "vcm_err_mv": abs(cm_error) * 1e3,
             "ready_margin_ns": lowest([wake_margin, recover_margin]) * 1e9}
 
@@ -190,6 +197,7 @@ def gain_change(folder):
     figures["settle_ns"] = max(figures["settle_up_ns"], figures["settle_down_ns"])
     figures["ready_margin_ns"] = lowest(margins) * 1e9
     return figures
+
 
 
 def noise(folder):

@@ -191,14 +191,13 @@ def test_read_table_refuses_a_missing_file(tmp_path):
         read_table(tmp_path / "absent.txt")
 
 
-def wake_folder(folder, output, final=0.5, ready_at=(620e-9, 620e-9), end=1.4e-6):
+def wake_folder(folder, output, recover_output=None, ready_at=(620e-9, 620e-9), end=1.4e-6):
     time = np.linspace(0, end, int(end / 0.1e-9) + 1)
     pd = np.where(time < 100e-9, 1.08, 0.0)
-    for name, rise in zip(("wake.txt", "recover.txt"), ready_at):
+    for name, rise, shape in zip(("wake.txt", "recover.txt"), ready_at, (output, recover_output or output)):
         ready = np.where(time < rise, 0.0, 1.08)
-        write_table(folder / name, ["time", "vod", "pd", "vcm_err", "ready"],
-                    np.column_stack([time, output(time), pd, np.zeros_like(time), ready]))
-    write_table(folder / "op_ref.txt", ["vod", "vod"], [[final, final]])
+        write_table(folder / name, ["time", "vod", "vid", "pd", "vcm_err", "ready"],
+                    np.column_stack([time, shape(time), np.full_like(time, 0.25), pd, np.zeros_like(time), ready]))
 
 
 def settling_output(t):
@@ -243,18 +242,31 @@ def test_a_record_shorter_than_the_wake_limit_fails(tmp_path):
 def test_wake_needs_the_ready_column(tmp_path):
     wake_folder(tmp_path, settling_output)
     time = np.linspace(0, 1.4e-6, 1401)
-    write_table(tmp_path / "recover.txt", ["time", "vod", "pd", "vcm_err"],
-                np.column_stack([time, settling_output(time), np.where(time < 100e-9, 1.08, 0.0), 0 * time]))
+    write_table(tmp_path / "recover.txt", ["time", "vod", "vid", "pd", "vcm_err"],
+                np.column_stack([time, settling_output(time), 0.25 + 0 * time, np.where(time < 100e-9, 1.08, 0.0),
+                                 0 * time]))
     with pytest.raises(MeasureError):
         post.wake(str(tmp_path))
 
 
-def test_a_driver_that_never_wakes_fails_the_wake_limit(tmp_path):
-    # the output stays at its power-down value, which is then constant to the end of the record
+def test_a_driver_that_never_wakes_fails(tmp_path):
+    # the output stays at its power-down value, minus the input, which is no active gain of two
     wake_folder(tmp_path, lambda t: np.full_like(t, -0.25))
-    figures = post.wake(str(tmp_path))
-    assert figures["settle_ns"] > 500
-    assert figures["recover_ns"] > 500
+    with pytest.raises(MeasureError, match="gain"):
+        post.wake(str(tmp_path))
+
+
+def test_a_release_that_ends_elsewhere_fails(tmp_path):
+    # the second release ends 0.5 % low, inside the gain tolerance but outside the first release's band
+    wake_folder(tmp_path, settling_output, recover_output=lambda t: 0.995 * settling_output(t))
+    with pytest.raises(MeasureError, match="different"):
+        post.wake(str(tmp_path))
+
+
+def test_an_output_still_moving_at_the_end_fails(tmp_path):
+    wake_folder(tmp_path, lambda t: np.where(t < 100e-9, -0.25, 0.5 - 0.75 * np.exp(-(t - 100e-9) / 200e-9)))
+    with pytest.raises(MeasureError, match="moves"):
+        post.wake(str(tmp_path))
 
 
 def bias_folder(folder, current, reference=20e-6):

@@ -54,14 +54,6 @@ C {lab_pin.sym} 360 -60 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 -230 0 0 {name=CFP model=cap_cmim spiceprefix=X w=7.3u l=7.3u m=1}
 N 500 -340 500 -260 {lab=von}
 N 500 -200 500 -120 {lab=vxp}
-C {sg13g2_pr/rppd.sym} 700 -90 0 0 {name=RCP model=rppd spiceprefix=X w=1u l=34.6u b=0 m=1 body=vss}
-N 700 -60 700 -30 {lab=rcp}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CCP model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
-N 700 30 700 170 {lab=midp}
-C {devices/nmos_lv.sym} 680 200 0 0 {name=MSW model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.52p ad=0.76p ps=9.52u pd=4.76u}
-C {lab_pin.sym} 660 200 0 0 {name=l11 lab=selr1}
-N 700 200 730 200 {lab=vss}
-C {lab_pin.sym} 730 200 2 0 {name=l12 lab=vss}
 C {babad_ladder.sym} -400 700 2 1 {name=XLN}
 N -700 740 -500 740 {lab=inn}
 C {lab_pin.sym} -500 660 0 0 {name=l13 lab=vss}
@@ -93,10 +85,36 @@ C {lab_pin.sym} 360 460 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 630 2 1 {name=CFN model=cap_cmim spiceprefix=X w=7.3u l=7.3u m=1}
 N 500 740 500 660 {lab=vop}
 N 500 600 500 520 {lab=vxn}
-C {sg13g2_pr/rppd.sym} 700 490 2 1 {name=RCN model=rppd spiceprefix=X w=1u l=34.6u b=0 m=1 body=vss}
-N 700 460 700 430 {lab=rcn}
-C {sg13g2_pr/cap_cmim.sym} 700 400 2 1 {name=CCN model=cap_cmim spiceprefix=X w=25.77u l=25.77u m=1}
-N 700 370 700 230 {lab=midn}
+C {devices/pmos_lv.sym} 680 -90 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=0.76p ad=1.52p ps=4.76u pd=9.52u}
+C {lab_pin.sym} 660 -90 0 0 {name=l11 lab=selb1}
+N 700 -90 730 -90 {lab=vdd}
+C {lab_pin.sym} 730 -90 2 0 {name=l12 lab=vdd}
+C {sg13g2_pr/rppd.sym} 700 -30 0 0 {name=RCP model=rppd spiceprefix=X w=1u l=22.96u b=0 m=1 body=vss}
+N 700 -60 800 -60 {lab=branch_p}
+C {lab_wire.sym} 750 -60 0 0 {name=l31 lab=branch_p}
+C {devices/nmos_lv.sym} 780 -30 0 0 {name=MZP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 760 -30 0 0 {name=l32 lab=selb1}
+C {lab_pin.sym} 800 0 0 0 {name=l33 lab=vss}
+N 800 -30 830 -30 {lab=vss}
+C {lab_pin.sym} 830 -30 2 0 {name=l34 lab=vss}
+N 700 0 700 400 {lab=middle}
+C {lab_wire.sym} 700 160 0 1 {name=l35 lab=middle}
+C {devices/pmos_lv.sym} 680 490 2 1 {name=MSN model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=0.76p ad=1.52p ps=4.76u pd=9.52u}
+C {lab_pin.sym} 660 490 0 0 {name=l37 lab=selb1}
+N 700 490 730 490 {lab=vdd}
+C {lab_pin.sym} 730 490 2 0 {name=l38 lab=vdd}
+C {sg13g2_pr/rppd.sym} 700 430 2 1 {name=RCN model=rppd spiceprefix=X w=1u l=22.96u b=0 m=1 body=vss}
+N 700 460 800 460 {lab=branch_n}
+C {lab_wire.sym} 750 460 0 0 {name=l39 lab=branch_n}
+C {devices/nmos_lv.sym} 780 430 2 1 {name=MZN model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 760 430 0 0 {name=l40 lab=selb1}
+C {lab_pin.sym} 800 400 0 0 {name=l41 lab=vss}
+N 800 430 830 430 {lab=vss}
+C {lab_pin.sym} 830 430 2 0 {name=l42 lab=vss}
+T {series switch, 4 um} 735 -130 0 0 0.2 0.2 {}
+T {6 kOhm a side} 715 -10 0 0 0.2 0.2 {}
+T {holds the branch at vss
+off gain one} 840 -20 0 0 0.2 0.2 {}
 C {babad_select.sym} -300 -20 0 0 {name=XS4}
 N -700 -40 -400 -40 {lab=sel4}
 C {lab_pin.sym} -300 -100 0 0 {name=l21 lab=vdd}
@@ -111,7 +129,6 @@ C {babad_select.sym} -300 380 0 0 {name=XS1}
 N -700 360 -400 360 {lab=sel1}
 C {lab_pin.sym} -300 300 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} -300 460 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} -200 360 2 0 {name=l29 lab=selr1}
 C {lab_pin.sym} -200 400 2 0 {name=l30 lab=selb1}
 T {gain two, 100 um
 230 Ohm at ss 125 C} 60 -250 0 0 0.2 0.2 {}
@@ -120,12 +137,9 @@ little off capacitance on vxp} -170 -250 0 0 0.2 0.2 {}
 T {wire estimate
 taps and gates} 375 -100 0 0 0.2 0.2 {}
 T {80 fF lead across rf, +3 deg} 515 -250 0 0 0.2 0.2 {}
-T {9 kOhm} 715 -100 0 0 0.2 0.2 {}
-T {1 pF, zero at 18 MHz} 715 -10 0 0 0.2 0.2 {}
-T {4 um switch
-floats when off} 740 150 0 0 0.2 0.2 {}
 T {wire estimate
 taps and gates} 375 480 0 0 0.2 0.2 {}
 T {the pass devices are PMOS alone because an NMOS at 0.7 V under a 1.08 V gate is nearly off at ss and only adds capacitance
 only the selected device conducts, and it carries the OTA's gate current alone, so the gain is the ratio of unit counts
-at gain one the R-C branch across the inputs takes the high-frequency feedback factor from 1/2 towards 1/3} -700 960 0 0 0.25 0.25 {}
+at gain one the switched resistor across the inputs takes the feedback factor from 1/2 to 0.36 at every frequency, so no doublet slows the settling
+off gain one the branch is held at vss, so that no node of it floats} -700 960 0 0 0.25 0.25 {}
