@@ -9,13 +9,21 @@ import numpy as np
 
 from meas.core import MeasureError, bandwidth_3db, settling_time, slew_rate
 from meas.post import SETTLE_FRACTION, falling_edge, load
-from model.fit import fit_loop, input_capacitance, solve_rising
+from model.fit import fit_loop, input_capacitance, match_two, solve_rising
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "spice", "babad.spice")
 OSDI = os.path.join(ROOT, "build", "model", "babad.osdi")
 RUN_LIMIT_S = 900
 FARTHEST_ZERO_HZ = 1e15
+GAINS = (1, 2, 4)
+FITTED_GAIN = 2
+WAKE_TOLERANCE = 0.01
+GAIN_TOLERANCE = 0.05
+
+# the wake fit starts from the delay and lag that matched the typical corner, in proportion to the 50 % point
+DELAY_PER_HALF = 0.75
+LAG_PER_HALF = 0.38
 
 # the stimuli of benches/step.sp and benches/wake.sp, with the edges moved early to shorten the runs
 PIN_LOW = 0.621875
@@ -32,9 +40,9 @@ vcm vocm 0 0.6
 {inputs}
 rsp sp inp 50
 rsn sn inn 50
-vsel1 sel1 0 0
-vsel2 sel2 0 {{vdd_digital}}
-vsel4 sel4 0 0
+vsel1 sel1 0 {sel1}
+vsel2 sel2 0 {sel2}
+vsel4 sel4 0 {sel4}
 xdut vdd 0 inp inn outp outn vocm pd sel1 sel2 sel4 {top}
 cloadp outp 0 1p
 cloadn outn 0 1p
@@ -61,6 +69,16 @@ wrdata {name}.txt vod vid vxd iin
 
 AC = """\
 save inp inn outp outn
+ac dec 20 100 2g
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+wrdata {name}.txt vod vid
+"""
+
+NODES_AC = """\
+save inp inn outp outn
+op
+wrnodev {name}_nodes.txt
 ac dec 20 100 2g
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
@@ -123,9 +141,16 @@ def sensed_top(text):
     return "\n".join([f".subckt babad_sensed {' '.join(ports)} vxp vxn vip vin", *lines, ".ends babad_sensed", ""])
 
 
-def deck(title, includes, top, pd, inputs, control, name, extra="", osdi=None):
+def selects(gain):
+    """Select levels for one gain: the select of that gain at the digital supply, the others low."""
+    if gain not in GAINS:
+        raise MeasureError(f"no select for gain {gain}")
+    return {f"sel{each}": "{vdd_digital}" if each == gain else "0" for each in GAINS}
+
+
+def deck(title, includes, top, pd, inputs, control, name, extra="", osdi=None, gain=FITTED_GAIN):
     lines = [title] + [f'.include "{path}"' for path in includes] + [extra]
-    lines.append(SOURCES.format(pd=pd, inputs=inputs, top=top))
+    lines.append(SOURCES.format(pd=pd, inputs=inputs, top=top, **selects(gain)))
     lines.append(".control")
     if osdi:
         lines.append(f"pre_osdi {osdi}")
@@ -147,9 +172,14 @@ def run(folder, name, text):
                                 stdin=subprocess.DEVNULL, timeout=RUN_LIMIT_S)
     elapsed = time.monotonic() - start
     with open(log_path) as log:
-        errors = [line.strip() for line in log if re.search(r"\berror\b|aborted|interrupted", line, re.I)]
+        lines = log.read().splitlines()
+    errors = [line.strip() for line in lines if re.search(r"\berror\b|aborted|interrupted", line, re.I)]
     if result.returncode != 0 or errors:
         raise MeasureError(f"ngspice {name}.sp: exit {result.returncode}; " + "; ".join(errors[:3]))
+
+    # an ac run is only as good as its op, and a transient op can leave a floating node anywhere
+    if re.search(r"^ac\s", text, re.M) and any("transient op started" in line.lower() for line in lines):
+        raise MeasureError(f"ngspice {name}.sp: the op of the ac run was reached only by a transient")
     return elapsed
 
 
@@ -179,11 +209,36 @@ def step_figures(folder, name):
     return settled(time_axis, vod, final, start, name), slew_rate(time_axis, vod, vod[0], final)
 
 
-def wake_figure(folder, name):
-    """Time from the fall of pd to the differential output within 0.1 % of its active value."""
+def release(time_axis, pd):
+    """Fall of pd through half its starting level, interpolated between samples."""
+    k = np.searchsorted(time_axis, falling_edge(time_axis, pd))
+    if k == 0:
+        raise MeasureError("pd is not high at the start of the record")
+    level = pd[0] / 2
+    return time_axis[k - 1] + (pd[k - 1] - level) / (pd[k - 1] - pd[k]) * (time_axis[k] - time_axis[k - 1])
+
+
+def halfway(time_axis, signal, start, final):
+    """First time after start at which the signal has gone half its way from its value at start to final."""
+    initial = np.interp(start, time_axis, signal)
+    span = final - initial
+    if abs(span) < 1e-3:
+        raise MeasureError("the output moves by less than 1 mV after the release")
+    progress = (signal - initial) / span
+    after = np.nonzero((time_axis > start) & (progress >= 0.5))[0]
+    if len(after) == 0:
+        raise MeasureError("the output never goes half its way")
+    k = after[0]
+    return time_axis[k - 1] + (0.5 - progress[k - 1]) / (progress[k] - progress[k - 1]) * (
+        time_axis[k] - time_axis[k - 1]) - start
+
+
+def wake_points(folder, name):
+    """Times from the fall of pd to the differential output half its way and within 0.1 % of its active value."""
     final = final_value(folder, name)
     time_axis, vod, pd = load(folder, f"{name}.txt", "vod", "pd")
-    return settled(time_axis, vod, final, falling_edge(time_axis, pd), name)
+    start = release(time_axis, pd)
+    return halfway(time_axis, vod, start, final), settled(time_axis, vod, final, start, name)
 
 
 def transistor_runs(folder, header, netlist):
@@ -197,20 +252,74 @@ def transistor_runs(folder, header, netlist):
     seconds = run(folder, "transistor_ac", deck(
         "babad model bench, transistor ac", [header, netlist, sensed_path], "vxp vxn vip vin babad_sensed",
         ACTIVE, AC_INPUTS, SENSED_AC, "transistor_ac", extra=SENSES))
+    seconds += run(folder, "transistor_ac_gain4", deck(
+        "babad model bench, transistor ac at gain 4", includes, "babad", ACTIVE, AC_INPUTS, NODES_AC,
+        "transistor_ac_gain4", gain=4))
+    bandwidths = {4: closed_loop_bandwidth(folder, "transistor_ac_gain4", 4)}
     seconds += run(folder, "transistor_step", deck(
         "babad model bench, transistor step", includes, "babad", ACTIVE, STEP_INPUTS, STEP, "transistor_step"))
     seconds += run(folder, "transistor_wake", deck(
         "babad model bench, transistor wake", includes, "babad", RELEASE, WAKE_INPUTS, WAKE, "transistor_wake"))
 
     frequency, vod, vid, vxd, iin = load(folder, "transistor_ac.txt", "vod", "vid", "vxd", "iin")
-    bandwidth = bandwidth_3db(frequency, vod / vid)
+    bandwidths[FITTED_GAIN] = bandwidth_3db(frequency, checked_gain(vod / vid, FITTED_GAIN))
     settle, slew = step_figures(folder, "transistor_step")
     return {"loop": fit_loop(frequency, vod / vxd),
-            "cin": input_capacitance(frequency, iin, vxd, bandwidth),
-            "bw": bandwidth,
+            "cin": input_capacitance(frequency, iin, vxd, bandwidths[FITTED_GAIN]),
+            "bw": bandwidths,
             "settle": settle,
             "slew": slew,
-            "wake": wake_figure(folder, "transistor_wake")}, seconds
+            "wake": wake_points(folder, "transistor_wake")}, seconds
+
+
+def transistor_gain_one(folder, header, netlist):
+    """Closed-loop bandwidth of the transistors at gain one, and the run's wall time.
+
+    The gain-one switch of the ladder sits between two capacitors, so its channel has no dc path but leakage.
+    From a cold start Newton fails there and ngspice falls back to a transient op, which leaves the channel
+    elsewhere (0.66 V against 0.38 V at slow_cold, where the switch is then nearly off). The op therefore starts
+    from the ladder of the model's gain-one op and from the rest of the transistors' gain-four op.
+    """
+    start = node_voltages(os.path.join(folder, "transistor_ac_gain4_nodes.txt"), "xdut.")
+    start.update(node_voltages(os.path.join(folder, "model_ac_gain1_nodes.txt"), "xdut.xfb."))
+    extra = "\n".join(f".nodeset v({node})={value}" for node, value in start.items())
+    seconds = run(folder, "transistor_ac_gain1", deck(
+        "babad model bench, transistor ac at gain 1", [header, netlist, TOP], "babad", ACTIVE, AC_INPUTS, AC,
+        "transistor_ac_gain1", extra=extra, gain=1))
+    return closed_loop_bandwidth(folder, "transistor_ac_gain1", 1), seconds
+
+
+def node_voltages(path, prefix):
+    """Voltages of the nodes under prefix from the .ic lines that ngspice's wrnodev writes."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    voltages = {}
+    for line in lines:
+        match = re.match(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)$", line.strip(), re.I)
+        if match and match.group(1).lower().startswith(prefix):
+            try:
+                voltages[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"{path}: unparsed voltage in {line.strip()}") from error
+    if not voltages:
+        raise MeasureError(f"{path}: no node under {prefix}")
+    return voltages
+
+
+def checked_gain(response, gain):
+    """The closed-loop response, once its low-frequency gain is that of the select driven."""
+    low = abs(response[0])
+    if abs(low / gain - 1) > GAIN_TOLERANCE:
+        raise MeasureError(f"the closed-loop gain is {low:.4g} with the select of gain {gain}")
+    return response
+
+
+def closed_loop_bandwidth(folder, name, gain):
+    frequency, vod, vid = load(folder, f"{name}.txt", "vod", "vid")
+    return bandwidth_3db(frequency, checked_gain(vod / vid, gain))
 
 
 class Model:
@@ -225,48 +334,62 @@ class Model:
     def parameters(self):
         return " ".join(f"{key}={value:.6g}" for key, value in self.values.items())
 
-    def run(self, kind, pd, inputs, control):
+    def run(self, kind, pd, inputs, control, gain=FITTED_GAIN):
         name = f"model_{kind}"
         text = deck(f"babad model bench, model {kind}", self.includes, "babad_model", pd, inputs, control, name,
-                    extra=MODEL_TOP.format(parameters=self.parameters()), osdi=OSDI)
+                    extra=MODEL_TOP.format(parameters=self.parameters()), osdi=OSDI, gain=gain)
         self.seconds[kind] = run(self.folder, name, text)
         return name
 
-    def bandwidth(self):
-        frequency, vod, vid = load(self.folder, self.run("ac", ACTIVE, AC_INPUTS, AC) + ".txt", "vod", "vid")
-        return bandwidth_3db(frequency, vod / vid)
+    def bandwidth(self, gain):
+        name = self.run(f"ac_gain{gain}", ACTIVE, AC_INPUTS, NODES_AC, gain=gain)
+        return closed_loop_bandwidth(self.folder, name, gain)
 
     def step(self, slew_rate):
         self.values["slew_rate"] = slew_rate
         self.settle, slew = step_figures(self.folder, self.run("step", ACTIVE, STEP_INPUTS, STEP))
         return slew
 
-    def wake(self, tau):
-        self.values["wake_tau"] = tau
-        return wake_figure(self.folder, self.run("wake", RELEASE, WAKE_INPUTS, WAKE))
+    def wake(self, delay, lag):
+        self.values["wake_delay"] = delay
+        self.values["wake_lag"] = lag
+        return wake_points(self.folder, self.run("wake", RELEASE, WAKE_INPUTS, WAKE))
+
+
+def error_pct(model, transistor):
+    return abs(model - transistor) / transistor * 100
 
 
 def measure(folder, header, netlist):
     transistor, transistor_seconds = transistor_runs(folder, header, netlist)
     loop = transistor["loop"]
     fz = loop["fz"] if abs(loop["fz"]) < FARTHEST_ZERO_HZ else math.copysign(FARTHEST_ZERO_HZ, loop["fz"])
+    half, settle = transistor["wake"]
     values = {"a0": loop["a0"], "fp1": loop["fp1"], "fp2": loop["fp2"], "fz": fz, "cin": transistor["cin"],
-              "slew_rate": transistor["slew"], "wake_tau": transistor["wake"] / math.log(1 / SETTLE_FRACTION)}
+              "slew_rate": transistor["slew"], "wake_delay": DELAY_PER_HALF * half, "wake_lag": LAG_PER_HALF * half}
     model = Model(folder, header, netlist, values)
-    bandwidth = model.bandwidth()
+    bandwidths = {gain: model.bandwidth(gain) for gain in GAINS}
+    transistor["bw"][1], seconds = transistor_gain_one(folder, header, netlist)
+    transistor_seconds += seconds
 
-    # slew rate and enable time constant are set so that the model's own step and wake give the
-    # transistor figures; the small-signal parameters are never tuned to the bandwidth
-    # where the transistors' step is limited by their bandwidth and not by slewing (slow_hot), the model's slope
+    # the slew rate and the enable delay and lag are set so that the model's own step and wake give the
+    # transistors' figures, and the small-signal parameters are never tuned to the bandwidth at any gain.
+    # Where the transistors' step is limited by their bandwidth and not by slewing (slow_hot), the model's slope
     # stops rising a few percent short of theirs, and its slew rate is left where the slope stopped
     solve_rising(model.step, transistor["slew"], transistor["slew"], ceiling=True)
-    _, wake = solve_rising(model.wake, transistor["wake"], values["wake_tau"])
+    (delay, lag), (model_half, model_settle), met = match_two(
+        model.wake, (half, settle), (values["wake_delay"], values["wake_lag"]), tolerance=WAKE_TOLERANCE)
+    if not met:
+        print("note: the enable delay and lag miss the transistors' wake-up points by more than "
+              f"{WAKE_TOLERANCE:.0%}, so the nearest fit is kept", file=sys.stderr)
+    if (values["wake_delay"], values["wake_lag"]) != (delay, lag):
+        model.wake(delay, lag)
 
     with open(os.path.join(folder, "babad_amp.spice"), "w") as handle:
         handle.write(f".model babad_amp_{os.environ.get('SIGNOFF_CORNER', 'corner')} babad_amp {model.parameters()}\n")
 
     model_seconds = sum(model.seconds.values())
-    return {
+    figures = {
         "a0_db": 20 * math.log10(values["a0"]),
         "fp1_khz": values["fp1"] / 1e3,
         "fp2_mhz": values["fp2"] / 1e6,
@@ -274,19 +397,32 @@ def measure(folder, header, netlist):
         "gbw_mhz": values["a0"] * values["fp1"] / 1e6,
         "cin_ff": values["cin"] * 1e15,
         "slew_vus": values["slew_rate"] / 1e6,
-        "wake_tau_ns": values["wake_tau"] * 1e9,
-        "bw_mhz": bandwidth / 1e6,
-        "transistor_bw_mhz": transistor["bw"] / 1e6,
-        "bw_error_pct": abs(bandwidth - transistor["bw"]) / transistor["bw"] * 100,
+        "wake_delay_ns": delay * 1e9,
+        "wake_lag_ns": lag * 1e9,
+        "bw_mhz": bandwidths[FITTED_GAIN] / 1e6,
+        "transistor_bw_mhz": transistor["bw"][FITTED_GAIN] / 1e6,
+        "bw_error_pct": error_pct(bandwidths[FITTED_GAIN], transistor["bw"][FITTED_GAIN]),
+    }
+    for gain in GAINS:
+        if gain != FITTED_GAIN:
+            figures[f"bw_mhz_gain{gain}"] = bandwidths[gain] / 1e6
+            figures[f"transistor_bw_mhz_gain{gain}"] = transistor["bw"][gain] / 1e6
+            figures[f"bw_error_pct_gain{gain}"] = error_pct(bandwidths[gain], transistor["bw"][gain])
+    figures.update({
         "settle_ns": model.settle * 1e9,
         "transistor_settle_ns": transistor["settle"] * 1e9,
         "transistor_slew_vus": transistor["slew"] / 1e6,
-        "wake_ns": wake * 1e9,
-        "transistor_wake_ns": transistor["wake"] * 1e9,
+        "wake_half_ns": model_half * 1e9,
+        "transistor_wake_half_ns": half * 1e9,
+        "wake_half_error_pct": error_pct(model_half, half),
+        "wake_ns": model_settle * 1e9,
+        "transistor_wake_ns": settle * 1e9,
+        "wake_error_pct": error_pct(model_settle, settle),
         "model_run_s": model_seconds,
         "transistor_run_s": transistor_seconds,
         "runtime_ratio": model_seconds / transistor_seconds,
-    }
+    })
+    return figures
 
 
 def main():

@@ -181,3 +181,67 @@ def solve_rising(run, target, start, tolerance=0.02, tries=8, ceiling=False):
             guess = x / 4
         x = guess
     raise MeasureError(f"the figure did not reach {target:.4g} within {tries} runs")
+
+
+def match_two(run, targets, start, tolerance=0.01, runs=14, step=0.05):
+    """Positive parameters (x, y) at which the two figures run(x, y) come within tolerance of targets.
+
+    Levenberg-Marquardt on the logs of parameters and figures, with a Jacobian from forward differences that is
+    updated by Broyden after each accepted step. A target that the figures cannot reach does not fail: the
+    point nearest to both (least squares of the log errors) is returned, with its figures and whether it met.
+    """
+    targets = np.asarray(targets, dtype=float)
+    start = np.asarray(start, dtype=float)
+    if targets.shape != (2,) or start.shape != (2,):
+        raise MeasureError("two targets and two start values are needed")
+    if not (np.all(targets > 0) and np.all(start > 0) and np.all(np.isfinite(targets)) and np.all(np.isfinite(start))):
+        raise MeasureError("targets and start must be positive")
+    goal = math.log1p(tolerance)
+    count = 0
+
+    def evaluate(point):
+        nonlocal count
+        count += 1
+        figures = np.asarray(run(*np.exp(point)), dtype=float)
+        if figures.shape != (2,) or not np.all(figures > 0) or not np.all(np.isfinite(figures)):
+            raise MeasureError(f"the run gave {figures}, not two positive figures")
+        return figures, np.log(figures / targets)
+
+    def jacobian(point, error):
+        columns = []
+        for k in range(2):
+            shifted = point.copy()
+            shifted[k] += step
+            columns.append((evaluate(shifted)[1] - error) / step)
+        return np.column_stack(columns)
+
+    point = np.log(start)
+    figures, error = evaluate(point)
+    slopes = None
+    fresh = False
+    damping = 1e-3
+    while np.max(np.abs(error)) > goal and count < runs and damping < 1e6:
+        if slopes is None:
+            if count + 3 > runs:
+                break
+            slopes = jacobian(point, error)
+            fresh = True
+        normal = slopes.T @ slopes
+        scale = np.diag(np.maximum(np.diag(normal), 1e-9 * (np.trace(normal) + 1e-12)))
+        change = np.linalg.solve(normal + damping * scale, -slopes.T @ error)
+        # at most a factor of two on either parameter in one step
+        if np.any(change):
+            change *= min(1.0, math.log(2) / np.max(np.abs(change)))
+        trial = point + change
+        trial_figures, trial_error = evaluate(trial)
+        if np.sum(trial_error ** 2) < np.sum(error ** 2):
+            slopes = slopes + np.outer(trial_error - error - slopes @ change, change) / (change @ change)
+            point, figures, error = trial, trial_figures, trial_error
+            fresh = False
+            damping = max(damping / 10, 1e-6)
+        elif fresh:
+            damping *= 10
+        else:
+            slopes = None
+    met = bool(np.max(np.abs(error)) <= goal)
+    return tuple(float(value) for value in np.exp(point)), tuple(float(value) for value in figures), met

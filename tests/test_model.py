@@ -8,10 +8,10 @@ import pytest
 
 from meas.core import MeasureError, bandwidth_3db, read_table, slew_rate
 from model import bench
-from model.fit import fit_loop, input_capacitance, solve_rising, two_pole_zero
+from model.fit import fit_loop, input_capacitance, match_two, solve_rising, two_pole_zero
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASE = os.path.join(ROOT, "tests", "cases", "model_closed_loop.sp")
+CASES = os.path.join(ROOT, "tests", "cases")
 FREQUENCY = np.logspace(2, 9.3, 147)
 
 
@@ -130,6 +130,50 @@ def test_solve_rising_refuses_a_target_below_its_floor():
         solve_rising(lambda x: 5.0 + 3.0 * x, 4.0, 1.0)
 
 
+def test_match_two_finds_both_parameters():
+    (x, y), figures, met = match_two(lambda x, y: (x + y, x + 3 * y), (30.0, 50.0), (12.0, 6.0), tolerance=1e-4)
+    assert met
+    assert x == pytest.approx(20.0, rel=1e-3)
+    assert y == pytest.approx(10.0, rel=1e-3)
+    assert figures == pytest.approx((30.0, 50.0), rel=1e-4)
+
+
+def test_match_two_keeps_the_parameters_apart():
+    (x, y), _, met = match_two(lambda x, y: (x + y, x + 3 * y), (30.0, 70.0), (12.0, 6.0), tolerance=1e-4)
+    assert met
+    assert x == pytest.approx(10.0, rel=1e-3)
+    assert y == pytest.approx(20.0, rel=1e-3)
+
+
+def test_match_two_fits_the_first_figure_when_the_second_cannot_move():
+    (x, y), figures, met = match_two(lambda x, y: (x + y, 397.0), (33.0, 397.0), (20.0, 10.0))
+    assert met
+    assert figures[0] == pytest.approx(33.0, rel=0.01)
+    assert x > 0 and y > 0
+
+
+def test_match_two_returns_the_nearest_point_of_an_unreachable_pair():
+    def figures(x, y):
+        return x + y, x + y + 10 + (y - 5) ** 2 / 10
+
+    (x, y), found, met = match_two(figures, (30.0, 35.0), (20.0, 10.0))
+    assert not met
+    assert found == pytest.approx(figures(x, y))
+    assert found[1] - found[0] == pytest.approx(10.0, abs=0.5)
+
+
+@pytest.mark.parametrize("targets, start, figures", [
+    ((0.0, 50.0), (12.0, 6.0), (30.0, 50.0)),
+    ((30.0, 50.0), (-1.0, 6.0), (30.0, 50.0)),
+    ((30.0, 50.0), (12.0, 6.0), (30.0, math.nan)),
+    ((30.0, 50.0), (12.0, 6.0), (30.0, -5.0)),
+    ((30.0, 50.0), (12.0, 6.0), (30.0,)),
+])
+def test_match_two_refuses_garbled_input(targets, start, figures):
+    with pytest.raises(MeasureError):
+        match_two(lambda x, y: figures, targets, start)
+
+
 # figures from the runs
 
 def write_table(path, names, columns):
@@ -158,19 +202,108 @@ def test_step_figures_of_a_ramp_and_an_exponential(tmp_path, rising):
     assert settle == pytest.approx(expected, abs=0.05e-9)
 
 
-def test_wake_figure_counts_from_the_fall_of_pd(tmp_path):
-    time_axis = np.linspace(0, 420e-9, 4201)
-    pd = np.where(time_axis < 22e-9, 1.2, 0.0)
-    vod = np.where(time_axis < 22e-9, -0.25, 0.5 - 0.75 * np.exp(-(time_axis - 22e-9) / 10e-9))
+def release_record(sign, delay=10e-9, tau=5e-9, step=0.05e-9):
+    """pd falls from 1.2 V to 0 between 20 and 25 ns; the output waits delay, then moves as an exponential."""
+    time_axis = np.arange(0, 420e-9 + step / 2, step)
+    pd = np.interp(time_axis, [0, 20e-9, 25e-9, 420e-9], [1.2, 1.2, 0.0, 0.0])
+    begin = 22.5e-9 + delay
+    vod = np.where(time_axis < begin, -0.25, 0.5 - 0.75 * np.exp(-(time_axis - begin) / tau)) * sign
+    return time_axis, vod, pd
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_points_of_a_delayed_exponential(tmp_path, sign):
+    time_axis, vod, pd = release_record(sign)
     write_table(tmp_path / "wake.txt", ["time", "vod", "pd"], [time_axis, vod, pd])
-    write_table(tmp_path / "wake_final.txt", ["v-sweep", "vod"], [[0.0], [0.5]])
-    expected = 10e-9 * math.log(0.75 / 0.5e-3)
-    assert bench.wake_figure(str(tmp_path), "wake") == pytest.approx(expected, abs=0.2e-9)
+    write_table(tmp_path / "wake_final.txt", ["v-sweep", "vod"], [[0.0], [0.5 * sign]])
+    half, settle = bench.wake_points(str(tmp_path), "wake")
+    assert half == pytest.approx(10e-9 + 5e-9 * math.log(2), abs=0.02e-9)
+    assert settle == pytest.approx(10e-9 + 5e-9 * math.log(0.75 / 0.5e-3), abs=0.02e-9)
+
+
+def test_release_interpolates_between_coarse_samples():
+    time_axis = np.arange(0, 40e-9, 1e-9)
+    pd = np.interp(time_axis, [0, 20e-9, 25e-9, 40e-9], [1.2, 1.2, 0.0, 0.0])
+    assert bench.release(time_axis, pd) == pytest.approx(22.5e-9, abs=1e-15)
+
+
+def test_release_refuses_pd_rising():
+    time_axis = np.arange(0, 40e-9, 1e-9)
+    pd = np.interp(time_axis, [0, 20e-9, 25e-9, 40e-9], [0.0, 0.0, 1.2, 1.2])
+    with pytest.raises(MeasureError):
+        bench.release(time_axis, pd)
+
+
+def test_halfway_refuses_an_output_that_does_not_move():
+    time_axis, _, pd = release_record(1)
+    with pytest.raises(MeasureError):
+        bench.halfway(time_axis, np.full(len(time_axis), 0.5), 22.5e-9, 0.5)
+
+
+def test_halfway_refuses_an_output_that_stops_short():
+    time_axis, vod, _ = release_record(1)
+    with pytest.raises(MeasureError):
+        bench.halfway(time_axis, np.minimum(vod, 0.0), 22.5e-9, 0.5)
 
 
 def test_figures_refuse_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
-        bench.wake_figure(str(tmp_path), "wake")
+        bench.wake_points(str(tmp_path), "wake")
+
+
+# gains
+
+def test_selects_drive_exactly_the_select_of_the_gain():
+    assert bench.selects(1) == {"sel1": "{vdd_digital}", "sel2": "0", "sel4": "0"}
+    assert bench.selects(4) == {"sel1": "0", "sel2": "0", "sel4": "{vdd_digital}"}
+    with pytest.raises(MeasureError):
+        bench.selects(3)
+
+
+@pytest.mark.parametrize("gain", [1, 2, 4])
+def test_closed_loop_bandwidth_of_a_single_pole(tmp_path, gain):
+    vod = gain / (1 + 1j * FREQUENCY / 50e6)
+    write_table(tmp_path / "ac.txt", ["frequency", "vod", "vod", "vid", "vid"],
+                [FREQUENCY, vod.real, vod.imag, np.ones(len(FREQUENCY)), np.zeros(len(FREQUENCY))])
+    assert bench.closed_loop_bandwidth(str(tmp_path), "ac", gain) == pytest.approx(50e6, rel=0.01)
+
+
+@pytest.mark.parametrize("measured, selected", [(2.0, 1), (2.0, 4), (1.0, 2), (4.0, 2)])
+def test_checked_gain_refuses_another_gain(measured, selected):
+    response = measured / (1 + 1j * FREQUENCY / 50e6)
+    with pytest.raises(MeasureError):
+        bench.checked_gain(response, selected)
+
+
+def test_error_pct_is_relative_to_the_transistors():
+    assert bench.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert bench.error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert bench.error_pct(100.0, 110.0) == pytest.approx(100 / 11)
+
+
+NODES = """\
+* Intermediate Transient Solution
+* Circuit: babad model bench
+.ic v(vdd) = 1.2
+.ic v(outp) = 0.601313
+.ic v(xdut.xfb.net5) = 0.378073
+.ic v(xdut.xota.tail) = 1.5188e-11
+"""
+
+
+def test_node_voltages_keep_the_nodes_under_the_prefix(tmp_path):
+    (tmp_path / "nodes.txt").write_text(NODES)
+    assert bench.node_voltages(str(tmp_path / "nodes.txt"), "xdut.") == {
+        "xdut.xfb.net5": pytest.approx(0.378073), "xdut.xota.tail": pytest.approx(1.5188e-11)}
+    assert bench.node_voltages(str(tmp_path / "nodes.txt"), "xdut.xfb.") == {"xdut.xfb.net5": pytest.approx(0.378073)}
+
+
+@pytest.mark.parametrize("text", [None, "* nothing\n", NODES.replace("0.378073", "0.37.8")])
+def test_node_voltages_refuse_a_missing_or_garbled_file(tmp_path, text):
+    if text is not None:
+        (tmp_path / "nodes.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        bench.node_voltages(str(tmp_path / "nodes.txt"), "xdut.xfb.")
 
 
 # top level with the ota inputs brought out
@@ -208,11 +341,13 @@ def ideal_loop(tmp_path_factory):
     result = subprocess.run(["openvaf", os.path.join(ROOT, "model", "babad.va"), "-o", str(osdi)],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0 and osdi.is_file(), result.stdout + result.stderr
-    with open(CASE) as handle:
-        (folder / "loop.sp").write_text(handle.read().replace("$OSDI", str(osdi)))
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "error" not in output.lower(), output
+    for case in ("model_closed_loop", "model_wake"):
+        with open(os.path.join(CASES, f"{case}.sp")) as handle:
+            (folder / f"{case}.sp").write_text(handle.read().replace("$OSDI", str(osdi)))
+        result = subprocess.run(["ngspice", "-b", f"{case}.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=120)
+        output = result.stdout + result.stderr
+        assert result.returncode == 0 and "error" not in output.lower(), output
     return folder
 
 
@@ -235,3 +370,39 @@ def test_model_slews_at_its_parameter_about_vocm(ideal_loop):
 def test_model_outputs_float_in_power_down(ideal_loop):
     table = read_table(ideal_loop / "down.txt")
     assert table["vod"][0] == pytest.approx(-table["vid"][0], rel=1e-3)
+
+
+def erlang(time_axis, start, stages, tau):
+    """Step response of equal first-order lags in a chain."""
+    scaled = np.maximum(time_axis - start, 0) / tau
+    return 1 - np.exp(-scaled) * sum(scaled ** k / math.factorial(k) for k in range(stages))
+
+
+def lagged(time_axis, signal, tau):
+    """A first-order lag of a finely sampled signal, exact for a signal linear between samples."""
+    out = np.zeros_like(signal)
+    for k in range(1, len(time_axis)):
+        decay = math.exp(-(time_axis[k] - time_axis[k - 1]) / tau)
+        out[k] = out[k - 1] * decay + (1 - decay) * (signal[k - 1] + signal[k]) / 2
+    return out
+
+
+def test_model_enable_is_six_lags_of_the_delay_and_one_of_the_lag(ideal_loop):
+    table = read_table(ideal_loop / "wake.txt")
+    time_axis = table["scale"]
+    start = bench.release(time_axis, table["pd"])
+    assert start == pytest.approx(20.05e-9, abs=0.01e-9)
+    grid = np.arange(0, 300e-9, 0.01e-9)
+    delayed = erlang(grid, start, 6, 5e-9)
+    enable = lagged(grid, delayed, 10e-9)
+    assert np.max(np.abs(table["delayed"] - np.interp(time_axis, grid, delayed))) < 2e-3
+    assert np.max(np.abs(table["enable"] - np.interp(time_axis, grid, enable))) < 2e-3
+
+
+def test_model_output_holds_until_the_enable_rises(ideal_loop):
+    table = read_table(ideal_loop / "wake.txt")
+    time_axis, vod = table["scale"], table["vod"]
+    assert vod[0] == pytest.approx(-0.25, abs=1e-3)
+    early = time_axis < 30e-9
+    assert np.all(np.abs(vod[early] + 0.25) < 1e-3)
+    assert vod[-1] == pytest.approx(0.5, rel=1e-3)

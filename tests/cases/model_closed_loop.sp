@@ -2,7 +2,7 @@ babad_amp in an ideal gain-of-two loop
 
 * a0 = 1e4 and fp1 = 10 kHz give 100 MHz gbw; with beta = 1/3 the loop closes at
 * fp1 (1 + a0 beta) = 33.34 MHz. The second pole and the zero are put far out
-.model amp babad_amp a0=1e4 fp1=10k fp2=100g fz=1e15 slew_rate=20e6 wake_tau=10n
+.model amp babad_amp a0=1e4 fp1=10k fp2=100g fz=1e15 slew_rate=20e6 wake_delay=30n wake_lag=10n
 
 vsup vdd 0 1.2
 vcm vocm 0 0.6
