@@ -653,9 +653,12 @@ differential transfer from the inputs to vop - von is
 
 The first stage is a tanh of the input over v_sat = slew_rate / (2 pi a0 fp1), so the output moves at most at the
 slew rate. Each output is driven through ``rout`` towards vocm plus or minus half the signal, which holds the output
-common mode at vocm. A first-order enable state with time constant ``wake_tau`` follows a smooth step of pd against
-vdd/2 and scales the first stage and the output conductance, so the outputs float in power-down. OpenVAF handles
-continuous-time behaviour only, so the model has no event function.
+common mode at vocm. The enable follows a smooth step of pd against vdd/2 through six equal first-order states, whose
+time constants add up to ``wake_delay``, and one more state of time constant ``wake_lag``. It scales the first stage
+and the output conductance, so the outputs float in power-down. While the enable is partly on, the first stage also
+follows the output, so the output leaves its floating value at the enabled slew rate instead of jumping to vocm, and
+the DC gain stays a0 at every enable level. OpenVAF handles continuous-time behaviour only, so the model has no event
+function.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -678,9 +681,12 @@ continuous-time behaviour only, so the model has no event function.
    * - slew_rate
      - V/s
      - slew rate of the differential output
-   * - wake_tau
+   * - wake_delay
      - s
-     - enable time constant
+     - enable delay, the sum of the six equal time constants
+   * - wake_lag
+     - s
+     - time constant of the enable after the delay
    * - rout
      - Ohm
      - output resistance per side, 10 by default
@@ -689,13 +695,74 @@ continuous-time behaviour only, so the model has no event function.
      - width of the pd threshold, 20 mV by default
 
 The command bench ``model`` (``python3 -m model.bench``) runs at every corner with the four leaf cells. It
-simulates the transistor driver three times: the closed-loop AC response with two zero-volt sources between the
-feedback nodes and the OTA inputs, so that the OTA's own transfer and input current are taken in the loop with every
-load kept; the step of the step bench; and the first release of the wake bench with ``pd`` from a source. Gain,
-poles and zero are fitted to the OTA's transfer from 100 Hz up to its unity gain (``model/fit.py``), and the input
-capacitance is read at the closed-loop bandwidth. The slew rate and the enable time constant are then set so that
-the model's own step and wake runs match the transistors' slope and wake-up within 2 %. The small-signal parameters
-are never tuned to the closed-loop bandwidth, which the model then gives in the same network.
+simulates the transistor driver five times: the closed-loop AC response at gain two with two zero-volt sources
+between the feedback nodes and the OTA inputs, so that the OTA's own transfer and input current are taken in the
+loop with every load kept; the closed-loop AC response at gains four and one; the step of the step bench; and the
+first release of the wake bench with ``pd`` from a source. Gain, poles and zero are fitted to the OTA's transfer at
+gain two from 100 Hz up to its unity gain (``model/fit.py``), and the input capacitance is read at the closed-loop
+bandwidth. The slew rate is then set so that the model's own step matches the transistors' slope within 2 %, and the
+enable delay and lag so that the model's own wake run matches the transistors' 50 % and 0.1 % points within 1 %
+(Levenberg-Marquardt on the logarithms of both). The 50 % point is the time from the fall of pd to the differential
+output half its way from its power-down value to its active value. The small-signal parameters are never tuned to
+the closed-loop bandwidth, which the model then gives in the same ladder at each gain with that gain's select
+driven. Every closed-loop run must show the gain of its select within 5 % at 100 Hz.
+
+The gain-one switch of the ladder sits between two capacitors, so its channel has no DC path but leakage. From a
+cold start the transistors' op at gain one fails Newton, and the transient op that ngspice then takes leaves the
+channel at 0.66 V, where the switch barely conducts at slow_cold, against 0.38 V in the model's op. The
+transistors' op at gain one therefore starts from the ladder's nodes in the model's gain-one op and from the other
+nodes of their own gain-four op, and an AC run whose op needed a transient fails the bench.
+
+.. list-table:: Model against the transistors at each gain, and the wake-up points (extracted core, programmable ladder)
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - closed-loop bandwidth at gain one, model / transistors, MHz
+     - 82.6 / 78.8
+     - 54.1 / 51.5
+     - 120.0 / 115.5
+   * - closed-loop bandwidth at gain two, model / transistors, MHz
+     - 69.8 / 67.9
+     - 49.8 / 48.8
+     - 97.9 / 95.1
+   * - closed-loop bandwidth at gain four, model / transistors, MHz
+     - 32.6 / 32.6
+     - 23.8 / 24.1
+     - 44.7 / 44.2
+   * - bandwidth error at gains one, two and four, %
+     - 4.8, 2.8, 0.04
+     - 5.1, 2.1, 1.1
+     - 3.8, 3.0, 1.2
+   * - wake_delay, wake_lag, ns
+     - 25.2, 12.8
+     - 33.6, 19.1
+     - 24.3, 14.6
+   * - wake-up to 50 %, model / transistors, ns
+     - 33.6 / 33.6
+     - 48.7 / 48.6
+     - 30.2 / 30.2
+   * - wake-up to 0.1 %, model / transistors, ns
+     - 54.7 / 54.9
+     - 79.8 / 79.7
+     - not within the 397.5 ns record
+   * - runs of the wake fit
+     - 1
+     - 4
+     - 4
+
+These figures come from one ``signoff sim signoff/babad.toml model --corner CORNER`` at each of the three corners,
+with the OTA core extracted and the other blocks as schematics. No other corner was run with this bench. At
+fast_hot neither wake-up comes within 0.1 % in the record. Both overshoot by several millivolts and creep back over
+hundreds of nanoseconds, and the model shows the same tail as the transistors, so it comes from the ladder that they
+share (design notes, Wake-up tail at fast_hot). The fit there follows the 50 % point alone. The two extra AC runs of
+the transistors take about 5 s of the bench's 59 to 67 s.
+
+The table below is from the CI run of the fixed gain-two network, whose model had a single enable lag of time
+constant ``wake_tau`` tuned to the 0.1 % point.
+
 
 .. list-table:: Model against the transistors (extracted core)
    :header-rows: 1

@@ -697,6 +697,40 @@ Model slope short of the transistors' at slow_hot
    never moves at all. At slow_hot the model then takes 106.9 V/us and settles in 23.5 ns against the
    transistors' 23.4 ns (``signoff sim signoff/babad.toml model --corner slow_hot``, OTA core extracted).
 
+Model wake-up of a single lag
+   The model's enable was one first-order lag whose time constant was tuned to the 0.1 % point of the wake-up.
+   With the programmable ladder it reached the 50 % point 13.2 ns after the release against the transistors'
+   33.5 ns (wake runs of the model bench at typical). The transistors' output moves by about 1 % in the first
+   17 ns and then rises from 5 % to 98 % within 25 ns. The enable is now a delay of six equal first-order states
+   and one lag, fitted to both points. Runs of the model's wake deck at typical settled the form. With the enable
+   only scaling the first stage and the output conductance, the outputs jumped to vocm (a third of the way up) as
+   soon as the enable passed about 0.1 %, and near a 50 % point of 33.5 ns the time from 50 % to 0.1 % stayed at
+   26 ns or more with four and with eight states, against the transistors' 21.2 ns. The first stage now follows
+   the output while the enable is partly on, so the output leaves its floating value at the enabled slew rate.
+   With that, four states still gave at least 22.8 ns from 50 % to 0.1 %, while six states reach 21.2 ns with a lag
+   of about 13 ns (and eight with about 16 ns). At a fixed 50 % point the time from 50 % to 0.1 % first falls and
+   then rises with the lag, so the fit starts from a lag of 0.38 times the 50 % point, on the rising side.
+
+Transistor op at gain one
+   The model bench's first runs at gain one gave a bandwidth error of 29.4 % at slow_cold (54.1 MHz for the model
+   against 76.7 MHz) and 6.1 % at typical. Neither the input capacitance nor the feedback factor was the cause. The
+   transistors' op at gain one failed gmin and source stepping and was reached by a transient op of about 20 s,
+   which left the channel of the ladder's gain-one switch, a node between two capacitors, at 0.66 V. The model's
+   op, reached by Newton, put it at 0.38 V, where the switch conducts. Held at the same voltage in both through
+   1 MOhm (a diagnostic edit of the netlist), the error was 5.1 % at 0.38 V (54.1 against 51.5 MHz) and 4.7 % at
+   0.66 V (80.1 against 76.6 MHz). The transistors' op now starts from the ladder's nodes in the model's gain-one
+   op and from the other nodes of their own gain-four op, which Newton solves in about 2 s with the channel at
+   0.38 V (51.5 MHz, 5.1 %).
+
+Wake-up tail at fast_hot
+   The model bench's wake-up at fast_hot does not come within 0.1 % in its 400 ns record, for the transistors
+   (7.5 mV over the final value 47 ns after the release, 0.87 mV 397 ns after it) or for the model (4.4 mV and
+   0.85 mV). The tail comes from the ladder, which both share. The nodes between the series capacitors of the
+   gain-one branch float while its switch is off. On the plus side the node is kicked to -0.16 V when vxp falls
+   from 0.88 V in power-down to 0.70 V, and it returns through leakage. The wake bench at fast_hot gives 579.5 ns against the
+   specification's 500 ns, and a ready margin of -79.6 ns (``signoff sim signoff/babad.toml wake --corner
+   fast_hot``, OTA core extracted, run once).
+
 Wake bench with the controller
    The first wake bench with the synthesised controller took 11.5 minutes at typical. ngspice holds the largest
    time step to the print step (0.1 ns) when no maximum is given, so each 1.4 us transient took 17800 points, each

@@ -282,8 +282,12 @@ gain was then worked through by hand and by two runs on the drawn core.
      - The model's wake-up was a first-order lag tuned to the 0.1 % point alone, 18.0 ns against 34.8 ns at the
        50 % point at typical.
      - moderate
-     - A delay and a lag from continuous states, fitted to the 50 % and 0.1 % points.
-     - not built yet
+     - A delay and a lag from continuous states, fitted to the 50 % and 0.1 % points. Built: six equal lags and
+       one more, with the first stage following the output while the enable is partly on. The model bench gave
+       33.6 ns against 33.6 ns at 50 % and 54.7 ns against 54.9 ns at 0.1 % at typical, and 48.7 against 48.6 ns
+       and 79.8 against 79.7 ns at slow_cold.
+     - ``model.wake_half_ns`` and ``model.wake_ns`` beside the transistors' figures in the ``model`` bench at
+       every corner (printed, no row)
    * - 30
      - ``make typical`` ran its benches one after the other, 9 min 18 s on 8 cores.
      - moderate

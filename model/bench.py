@@ -330,6 +330,7 @@ class Model:
         self.includes = [header, netlist]
         self.values = values
         self.seconds = {}
+        self.wake_runs = 0
 
     def parameters(self):
         return " ".join(f"{key}={value:.6g}" for key, value in self.values.items())
@@ -353,6 +354,7 @@ class Model:
     def wake(self, delay, lag):
         self.values["wake_delay"] = delay
         self.values["wake_lag"] = lag
+        self.wake_runs += 1
         return wake_points(self.folder, self.run("wake", RELEASE, WAKE_INPUTS, WAKE))
 
 
@@ -418,6 +420,7 @@ def measure(folder, header, netlist):
         "wake_ns": model_settle * 1e9,
         "transistor_wake_ns": settle * 1e9,
         "wake_error_pct": error_pct(model_settle, settle),
+        "wake_runs": model.wake_runs,
         "model_run_s": model_seconds,
         "transistor_run_s": transistor_seconds,
         "runtime_ratio": model_seconds / transistor_seconds,
