@@ -16,7 +16,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DEVICES := build/xschem/devices/nmos_lv.sym build/xschem/devices/pmos_lv.sym
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := closed_loop loop_dm loop_cm step wake noise distortion supply bias_start offset model
+# longest first, so that no slot is left waiting on a long bench at the end of a run side by side
+BENCHES := wake gains distortion bias_start step model supply loop_dm noise loop_cm closed_loop offset
 CROSSINGS := ss_bcs_cold ff_wcs_hot ff_wcs_cold ff_low_hot
 
 .PHONY: all venv netlist layout ctrl model flow rules gmid predict typical crossings analysis offset-trace pictures test \
@@ -93,14 +94,26 @@ predict: netlist gmid | $(VENV_READY)
 	$(PYTHON) model/predict.py --tables build/gmid/tables.json --report build/predict/report.md
 	@cat build/predict/report.md
 
-# the whole driver at the typical corner, the benches side by side with one ngspice thread each; every bench
-# runs and the target fails if any of them missed a row or gave no figure
+# the whole driver at the typical corner, the benches side by side with one ngspice thread each, JOBS at a
+# time. Each bench prints one line as it ends, with its verdict, time and first line of figures, and leaves its
+# whole output in build/typical/BENCH.log. The mismatch run goes last with its samples JOBS at a time, because
+# its 100 samples one after another would take about 15 minutes. Every bench runs, and the target fails if any
+# of them missed a row or gave no figure
 JOBS ?= $(shell nproc)
+MISMATCH := offset
+TYPICAL_BENCH = sh -c 'begin=$$(date +%s); \
+  signoff sim signoff/babad.toml BENCH -j $$0 --corner typical --out build/typical/BENCH >build/typical/BENCH.log 2>&1; \
+  status=$$?; verdict=met; \
+  [ $$status = 0 ] || verdict="FAILED (exit $$status, missed rows: $$(grep -c "^row .*missed" build/typical/BENCH.log))"; \
+  echo "BENCH $$verdict in $$(( $$(date +%s) - begin )) s: $$(head -n 1 build/typical/BENCH.log)"; \
+  [ $$status = 0 ]'
+
 typical: netlist layout ctrl model | $(VENV_READY)
 	@mkdir -p build/typical
-	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
-	  'signoff sim signoff/babad.toml BENCH --corner typical --out build/typical/BENCH >build/typical/BENCH.log 2>&1; \
-	   status=$$?; cat build/typical/BENCH.log; exit $$status'
+	@start=$$(date +%s); status=0; \
+	printf '%s\n' $(filter-out $(MISMATCH),$(BENCHES)) | xargs -P $(JOBS) -I BENCH $(TYPICAL_BENCH) 1 || status=1; \
+	printf '%s\n' $(filter $(MISMATCH),$(BENCHES)) | xargs -I BENCH $(TYPICAL_BENCH) $(JOBS) || status=1; \
+	echo "typical: $(words $(BENCHES)) benches in $$(( $$(date +%s) - start )) s with JOBS=$(JOBS)"; exit $$status
 
 # every bench but the mismatch run at the crossings of the ranges, side by side as in typical, recorded in
 # build/crossings.log; it runs them all and exits non-zero if any run missed a row or gave no figure

@@ -639,6 +639,153 @@ carries the largest share of its current into the Miller capacitor. The output c
 frequency by up to 1.5 % of the differential amplitude (36.6 dB below it at slow_hot_lowrc), which shows the high
 output compressing.
 
+Gain settings
+-------------
+
+The ``gains`` bench takes the closed-loop bandwidth, the differential loop, the step and the noise at gains one and
+four, in one deck that switches the selects between the two. Its rows are the project's own. The figures below are
+not from the CI run of the Results section but from ``signoff sim signoff/babad.toml gains --corner CORNER --out
+build/sim_gains_CORNER`` at each of the five corners (2026-12-26), with the OTA core extracted and the other blocks
+schematic. Every row is met at every corner. The overshoot, the tail and the peaking were read from the same runs'
+waveforms and are not printed by the bench.
+
+.. list-table:: Gain one
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - slow_hot_lowrc
+     - fast_hot
+   * - closed-loop -3 dB bandwidth, MHz (row at least 20)
+     - 101.5
+     - 76.9
+     - 59.8
+     - 92.5
+     - 115.7
+   * - differential phase margin, deg (row at least 60)
+     - 65.8
+     - 66.1
+     - 71.2
+     - 63.8
+     - 65.2
+   * - open-loop gain with full-scale output, dB (row at least 60)
+     - 67.2
+     - 69.7
+     - 62.9
+     - 62.0
+     - 60.6
+   * - static gain error, % (row at most 0.5)
+     - 0.09
+     - 0.07
+     - 0.14
+     - 0.15
+     - 0.19
+   * - settling to 0.1 %, ns (row at most 80)
+     - 62.0
+     - 75.3
+     - 68.8
+     - 47.1
+     - 47.6
+   * - input noise at 1 MHz, nV/rtHz (recorded)
+     - 26.4
+     - 27.5
+     - 32.2
+     - 30.8
+     - 27.2
+   * - output common-mode error, mV (printed)
+     - 18.8
+     - 22.0
+     - 19.9
+     - 20.4
+     - 12.8
+   * - step overshoot, %
+     - 11.1
+     - 14.4
+     - 11.1
+     - 16.0
+     - 11.9
+   * - time constant of the step tail, ns
+     - 9.5
+     - 9.1
+     - 10.0
+     - 6.7
+     - 7.9
+   * - closed-loop peaking, dB
+     - 0.02
+     - 0.00
+     - 0.24
+     - 0.43
+     - 0.26
+
+.. list-table:: Gain four
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - slow_hot_lowrc
+     - fast_hot
+   * - closed-loop -3 dB bandwidth, MHz (row at least 20)
+     - 32.6
+     - 24.1
+     - 25.5
+     - 38.0
+     - 44.2
+   * - differential phase margin, deg (row at least 60)
+     - 83.7
+     - 85.3
+     - 85.1
+     - 80.7
+     - 81.3
+   * - open-loop gain with full-scale output, dB (row at least 60)
+     - 68.8
+     - 70.7
+     - 63.4
+     - 62.2
+     - 62.5
+   * - static gain error, % (row at most 0.5)
+     - 0.18
+     - 0.14
+     - 0.28
+     - 0.31
+     - 0.36
+   * - settling to 0.1 %, ns (row at most 80)
+     - 39.3
+     - 55.1
+     - 50.1
+     - 34.1
+     - 28.3
+   * - input noise at 1 MHz, nV/rtHz (recorded)
+     - 13.9
+     - 13.8
+     - 17.1
+     - 16.4
+     - 14.7
+   * - output common-mode error, mV (printed)
+     - 1.8
+     - 4.0
+     - 10.7
+     - 16.6
+     - 5.9
+
+At gain one the switched R-C branch across the OTA inputs leaves a doublet. The step overshoots by 11 to 16 % and
+returns with a tail of 6.7 to 10 ns, longest with wcs passives, so the settling at gain one is set by the tail and
+not by the 60 to 116 MHz bandwidth. It is 75.3 ns at slow_cold against the row's 80 ns, and the plan's target of
+40 ns at gain one is missed at every corner. The same doublet gives up to 0.43 dB of peaking near 25 MHz in the
+closed-loop response (slow_hot_lowrc). Gain four settles without overshoot, in 55.1 ns at slow_cold against the
+plan's 60 ns, and its bandwidth is lowest there (24.1 MHz).
+
+The open-loop gain at gain one is 60.6 dB at fast_hot, below the plan's target of 62 dB at every corner. The output
+common mode at gain one sits 12.2 to 22.0 mV below vocm, already 12.3 to 20.4 mV at zero input, because the OTA
+input at 0.675 V moves the OTA tail's current (design notes, Open-loop gain over the input common mode). That is
+beyond the 10 mV of the project's row, which the step bench holds at gain two. At gain four the output common mode
+stays within 4 mV of vocm at zero input and rises with full-scale output, to 16.6 mV at slow_hot_lowrc. The gains
+bench prints this error and no row judges it. The input noise at gain one is higher than at gain two because the
+noise gain is twice the signal gain there.
+
 Behavioural model
 -----------------
 
@@ -1049,6 +1196,11 @@ and an operating point that carries no bias current is refused.
        118 mV or less and the output equals that of an operating point with ``pd`` at 0 V
    * - noise
      - .noise at 1 MHz with noiseless source resistors, divided by the gain from the pins at 1 MHz
+   * - gains
+     - the closed_loop, loop_dm, step and noise methods at gains one and four in one deck, with the top level drawn
+       out as in loop_dm and its injection sources at zero outside the loop runs. Full scale at the pins is
+       0.5 V / g differential, behind 50 Ohm sources raised by (Rin + 50) / Rin with Rin = 9 kOhm / (g + 1); the
+       gain error is against g, and a closed-loop gain more than 10 % from g fails the run
    * - distortion
      - .tran of a full-scale sine from the operating point at phase zero, 0.128125 V peak per side around 0.75 V
        behind the 50 Ohm sources (about 0.5 V peak differential at the outputs), at 1 MHz and at 5 MHz, with

@@ -66,8 +66,8 @@ def rising_edge(time, signal, threshold, after):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def closed_loop(folder):
-    frequency, vod, vid = load(folder, "ac.txt", "vod", "vid")
+def closed_loop(folder, prefix=""):
+    frequency, vod, vid = load(folder, f"{prefix}ac.txt", "vod", "vid")
     response = vod / vid
     return {"bw_mhz": bandwidth_3db(frequency, response) / 1e6,
             "gain_lf": abs(response[0])}
@@ -79,15 +79,15 @@ def double_injection(folder, prefix):
     return frequency, loop_gain(return_voltage, forward_voltage, return_current, forward_current)
 
 
-def loop_dm(folder):
+def loop_dm(folder, prefix=""):
     margins, crossovers, gains = [], [], []
-    for prefix in ("dm_zero", "dm_full"):
-        frequency, loop = double_injection(folder, prefix)
+    for level in ("dm_zero", "dm_full"):
+        frequency, loop = double_injection(folder, prefix + level)
         margin, crossover = phase_margin(frequency, loop)
         margins.append(margin)
         crossovers.append(crossover)
         # the current run is the closed loop itself, excited at the feedback node
-        _, ota_input, vod = load(folder, f"{prefix}_i.txt", "vb", "vod")
+        _, ota_input, vod = load(folder, f"{prefix}{level}_i.txt", "vb", "vod")
         gains.append(vod / ota_input)
     return {"pm_deg": lowest(margins),
             "a0_db": 20 * np.log10(lowest(abs(gain[0]) for gain in gains)),
@@ -101,11 +101,11 @@ def loop_cm(folder):
     return {"pm_deg": margin, "crossover_mhz": crossover / 1e6, "t0_db": 20 * np.log10(abs(loop[0]))}
 
 
-def step(folder):
-    vod_high, vid_high, cm_high = single(folder, "op_high.txt", "vod", "vid", "vcm_err")
-    vod_low, vid_low, cm_low = single(folder, "op_low.txt", "vod", "vid", "vcm_err")
-    _, _, cm_zero = single(folder, "op_zero.txt", "vod", "vid", "vcm_err")
-    time, vod, vid = load(folder, "tran.txt", "vod", "vid")
+def step(folder, prefix="", nominal=2.0):
+    vod_high, vid_high, cm_high = single(folder, f"{prefix}op_high.txt", "vod", "vid", "vcm_err")
+    vod_low, vid_low, cm_low = single(folder, f"{prefix}op_low.txt", "vod", "vid", "vcm_err")
+    _, _, cm_zero = single(folder, f"{prefix}op_zero.txt", "vod", "vid", "vcm_err")
+    time, vod, vid = load(folder, f"{prefix}tran.txt", "vod", "vid")
 
     # the input edge starts where the pins leave their low level
     start = time[np.nonzero(vid > vid_low + 0.01 * (vid_high - vid_low))[0][0]]
@@ -116,9 +116,28 @@ def step(folder):
 
     slew = slew_rate(time, vod, vod_low, vod_high)
     return {"settle_ns": settle * 1e9,
-            "gain_error_pct": gain_error_pct(vid_high, vod_high, vid_low, vod_low),
+            "gain_error_pct": gain_error_pct(vid_high, vod_high, vid_low, vod_low, nominal),
             "vcm_err_mv": max(abs(cm_high), abs(cm_low), abs(cm_zero)) * 1e3,
             "slew_vus": slew / 2 / 1e6}
+
+
+GAINS = (1, 4)
+# the closed-loop gain at 1 kHz may differ from the selected gain by this fraction before the select is taken
+# to have failed
+SELECT_TOLERANCE = 0.1
+
+
+def gains(folder):
+    """The closed-loop, loop, step and noise figures at each gain, each name ending in its gain."""
+    figures = {}
+    for gain in GAINS:
+        prefix = f"gain{gain}_"
+        response = closed_loop(folder, prefix)
+        if not abs(response["gain_lf"] / gain - 1) < SELECT_TOLERANCE:
+            raise MeasureError(f"the closed loop has a gain of {response['gain_lf']:.3g} with gain {gain} selected")
+        for measured in (response, loop_dm(folder, prefix), step(folder, prefix, float(gain)), noise(folder, prefix)):
+            figures.update({f"{name}_gain{gain}": value for name, value in measured.items()})
+    return figures
 
 
 def wake_settling(folder, name, final):
@@ -145,9 +164,9 @@ def wake(folder):
             "ready_margin_ns": lowest([wake_margin, recover_margin]) * 1e9}
 
 
-def noise(folder):
-    _, onoise = load(folder, "noise.txt", "onoise_spectrum")
-    _, vod, vid = load(folder, "gain.txt", "vod", "vid")
+def noise(folder, prefix=""):
+    _, onoise = load(folder, f"{prefix}noise.txt", "onoise_spectrum")
+    _, vod, vid = load(folder, f"{prefix}gain.txt", "vod", "vid")
     return {"vin_nv": input_noise_nv(float(np.real(onoise[0])), vod[0] / vid[0])}
 
 
@@ -326,6 +345,7 @@ BENCHES = {
     "loop_dm": loop_dm,
     "loop_cm": loop_cm,
     "step": step,
+    "gains": gains,
     "wake": wake,
     "noise": noise,
     "supply": supply,

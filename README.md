@@ -82,6 +82,11 @@ the extracted core in a schematic driver. The worst corner is named, and the mar
 | model gain-bandwidth (project row) | at least 60 MHz | 110 MHz | 50 MHz | slow_cold |
 | controller on its digital supply in power-down, clock running and stopped (project rows, bound at zero only) | no limit | 7.91 uA and 0.99 uA | recorded | fast_hot |
 
+The rows of gains one and four are the project's own and are judged by the `gains` bench. Its figures at the five
+corners come from single `signoff sim` runs of that bench and not from this CI run, and the datasheet gives them
+(Gain settings). Every one of those rows is met. At gain one the step settles in 75.3 ns at slow_cold against 80 ns,
+held back by the tail of the switched R-C branch across the OTA inputs.
+
 The configuration of the drawn core alone (`signoff/babad_ota.toml`) passes the kit's DRC deck with no error and the
 LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 55.1 MHz at slow_cold
 (SIGNOFF PASS). The extraction adds 1482 fF of wiring, and `make matching` finds every differential node pair of the
@@ -119,7 +124,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner side by side, printing its figures (5 min 58 s on 8 cores, 2026-12-26) |
+| `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner side by side, JOBS at a time (default all cores) with one ngspice thread each, printing one line with its verdict and figures as each bench ends (16 min 27 s with `JOBS=2` on this machine, 2026-12-26) |
 | `make test` | builds everything from source (xschem netlists, the OTA layout, the controller's standard-cell netlist, the model's OSDI, gm/ID tables), measures LU.b and the wide-metal spacing on the layout, runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` and compares the extracted capacitance of the OTA's differential node pairs (`make matching`, at most 2 %) |
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
