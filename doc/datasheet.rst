@@ -1,10 +1,11 @@
 BABAD datasheet
 ===============
 
-BABAD is a fully differential ADC driver of gain two on IHP SG13G2 sg13_lv devices. It drives 1 pF on each output
-at an output common mode set by vocm, from a source at 0.75 V common mode, and powers down on ``pd``. A two-stage
-Miller OTA with an NMOS input pair and a nulling resistor sits inside an rppd feedback network (Rin = 3 kOhm,
-Rf = 6 kOhm per side, 10 and 20 of 30 identical 300 Ohm units). A differential difference pair holds the output
+BABAD is a fully differential ADC driver of gain one, two or four on IHP SG13G2 sg13_lv devices. It drives 1 pF on
+each output at an output common mode set by vocm, from a source at 0.75 V common mode, and powers down on ``pd``. A
+two-stage Miller OTA with an NMOS input pair and a nulling resistor sits inside an rppd feedback ladder of 30
+identical 300 Ohm units per side, from the input pin to the opposite output, and a PMOS pass device joins the tap of
+the selected gain to the OTA input. A differential difference pair holds the output
 common mode, and a beta-multiplier bias generator feeds every block and opens every path from vdd to vss in
 power-down. A small controller, ``babad_ctrl``,
 turns the sensor chip's enable into ``pd``, decodes the gain code into three tap selects and raises ``ready`` once
@@ -27,13 +28,16 @@ Ports
      - differential input, common mode 0.75 V, full scale ±0.25 V at the pins
    * - outp, outn
      - output
-     - outp - outn = +2 (inp - inn), 1 pF each
+     - outp - outn = g (inp - inn) with g = 1, 2 or 4, 1 pF each
    * - vocm
      - input
      - output common mode, 0.6 V; it feeds one divider (5 uA) and two cascode gates
    * - pd
      - input
      - power-down when high; restored to the vdd level inside, so it may come from a 1.08 V digital supply
+   * - sel1, sel2, sel4
+     - input
+     - gain select, exactly one high (two for one clock period during a change); restored to the vdd level inside
 
 .. list-table:: Controller ``babad_ctrl`` (sg13g2 standard cells, digital supply 1.08 V to 1.32 V)
    :header-rows: 1
@@ -70,7 +74,7 @@ Operation
 ---------
 
 In operation the output common mode is held at vocm by the common-mode feedback and the differential output is
-twice the input at the pins. With ``pd`` high the bias lines are clamped, every path from vdd to vss is opened by a
+the selected gain times the input at the pins. With ``pd`` high the bias lines are clamped, every path from vdd to vss is opened by a
 short-channel device, and the outputs float. Each output then follows the opposite input through Rf and Rin, so the
 differential output in power-down is minus the input. After ``pd`` falls the bias starts in under 70 ns and the
 output settles to 0.1 % of its final value in under 90 ns at every corner.
@@ -85,8 +89,8 @@ The gain code is registered while the synchronised enable is high and decoded in
 it breaks. The new select rises on the edge after the code is registered, and the old one falls on the next edge
 whatever ``pd`` does, so at least one select is high at every instant and two are high for exactly one period.
 ``ready`` is cleared on the edge at which the new select rises and set ``wake_cycles`` periods after the old one
-falls. Code 3 changes nothing. The macro has no select pins yet, so in the wake and supply benches each select
-drives 5 fF and the code is tied to gain two.
+falls. Code 3 changes nothing. In the wake and gain-change benches the selects of the synthesised controller drive the
+macro's select pins.
 
 .. list-table:: A gain change from gain two to gain four with ``pd`` low (code 2 applied before edge 0)
    :header-rows: 1
@@ -162,6 +166,52 @@ register delay later, so a select stays high while reset is entered as well.
 
 A make happens on an edge at which en_sync is high, pd is low, one select is high and the decoded code is legal
 and differs from target.
+
+Feedback ladder
+---------------
+
+Each side's ladder runs from the input pin to the opposite output, so the gain is set by a count of identical units
+and the tap decides Rin and Rf. The selected pass device carries only the OTA's gate current, so its on-resistance
+sets no gain error. Its channel noise adds at the OTA input, which sets the gain-two device's width. An 80 fF
+capacitor across each Rf, from the OTA input to the opposite output, offsets the capacitance on the feedback node.
+
+.. list-table:: Ladder taps (units of 300 Ohm from the input pin, 30 a side)
+   :header-rows: 1
+
+   * - gain
+     - code
+     - select
+     - tap
+     - Rin, Rf
+     - feedback factor
+     - pass device
+   * - 1
+     - 0
+     - sel1
+     - 15 units
+     - 4.5, 4.5 kOhm
+     - 1/2, 0.36 with the gain-one resistor
+     - PMOS 10 um / 0.13 um
+   * - 2
+     - 1 (reset)
+     - sel2
+     - 10 units
+     - 3.0, 6.0 kOhm
+     - 1/3
+     - PMOS 100 um / 0.13 um
+   * - 4
+     - 2
+     - sel4
+     - 6 units
+     - 1.8, 7.2 kOhm
+     - 1/5
+     - PMOS 10 um / 0.13 um
+
+At gain one the loop gain would be half again that of gain two. A resistor of 6 kOhm a side, switched across the OTA
+inputs by a 4 um PMOS on ``sel1``, lowers the feedback factor to 0.36 at every frequency, so gain one keeps the
+compensation of gain two. Off gain one each side of it is held at vss by a 1 um NMOS, so no node floats. The selects
+are restored to vdd by the same circuit as ``pd`` (a pass NMOS, a long keeper and two inverters), sized for their
+off-current at ff and 125 C.
 
 Conditions
 ----------

@@ -436,6 +436,25 @@ Gain one's margin
    at slow_hot_lowrc and 66.9 deg at slow_cold. 4.5 kOhm with 2 pF gave more margin at fast_hot (67.6 deg) but
    less at slow_cold (67.1 against 71.8 deg for 9 kOhm with 2 pF), and twice the capacitor area.
 
+Floating node of gain one's branch
+   The first gain-one branch was a 9 kOhm resistor and a 1 pF capacitor on each side, the two capacitors joined by an
+   NMOS switch across the OTA inputs. Off gain one the node between each capacitor and the switch had no dc path, so
+   its level was set by leakage (0.38 to 0.66 V depending on how the operating point was reached, so the gain-one
+   run of the model bench differed by 29 % at slow_cold until both started from the same node voltages), and a
+   release kicked it to -0.16 V. The branch now holds each side at vss through an NMOS off gain one and joins it to
+   the OTA input through a PMOS at gain one, so every node has a dc path in every state.
+
+Gain one's doublet tail
+   The capacitor's zero sat at 18 MHz, a fifth of gain one's crossover, and with a loop gain of about three there the
+   doublet left an 8 to 16 % overshoot that decayed with a time constant of 7 to 14 ns. The step at gain one settled
+   in 87.9 ns at slow_cold with half of full scale (``signoff sim`` of a copy of the step bench at gain one), and in
+   75.3 ns with full scale in the gains bench, against the 80 ns row and the 40 ns target. A resistor alone of
+   6 kOhm a side lowers the feedback factor from 1/2 to 0.36 at every frequency, so no doublet is left. It gives
+   70.6 deg at fast_hot, 69.3 deg at slow_hot_lowrc and 76.7 deg at slow_cold at gain one, and 25.0 ns of settling
+   at slow_cold with half of full scale (4.5 kOhm gave 72.6 deg at fast_hot and 26.6 ns). Its cost is the loop gain at
+   low frequency, which falls to that of gain two, so the gain error and the input-referred noise and offset of gain
+   one rise towards those of gain two.
+
 Select restorers' leakage
    The first select restorers copied the pd restorer of the bias generator, and at ff, 1.32 V and 125 C each leaked
    about 50 nA, which took the power-down current from 1.72 to 1.91 uA (``supply`` at fast_hot). A short NMOS leaks
