@@ -303,21 +303,27 @@ gain was then worked through by hand and by two runs on the drawn core.
        falling to 20 deg at 0.5 pF.
      - serious
      - Gain one is stabilised by a switched resistor and capacitor in series across the OTA inputs, or by a
-       Miller capacitance raised by half at gain one.
-     - not built yet: it comes with the programmable gain
+       Miller capacitance raised by half at gain one. Built: a switched resistor of 6 kOhm a side across the OTA
+       inputs with no capacitor, because the capacitor's doublet left a slow tail (design notes). It lowers the
+       feedback factor from 1/2 to 0.36 at every frequency.
+     - ``gains.pm_deg_gain1`` at every corner (69.3 deg at slow_hot_lowrc, 70.6 deg at fast_hot) and
+       ``gains.settle_ns_gain1`` (28.3 ns at slow_cold), both under project rows
    * - 32
      - The gain gates' capacitance on each OTA input takes gain two under 60 deg (61.3 deg at 0.1 pF, 57.3 deg at
        0.2 pF), while a 150 Ohm gate needs 0.15 to 0.3 pF.
      - serious
      - The three gates together add at most 0.05 pF to each OTA input, and the ladder's resistance is set with
        that budget.
-     - 50 fF on each OTA input costs 1.9 deg at fast_hot and leaves 64.2 deg with the redrawn core extracted
-       (``loop_dm`` with the capacitors added; design notes); the gates themselves are not built yet
+     - ``loop_dm.pm_deg`` with the pass devices drawn in: 68.2 deg at fast_hot and 68.0 deg at slow_hot_lowrc
+       (``signoff sim``, OTA core extracted, 2026-12-26). The gain-two device is a 100 um PMOS, the others 10 um,
+       the ladder units are 5 um wide instead of 8 um, and an 80 fF capacitor across each Rf offsets the rest
+       (design notes, "Gate capacitance against noise")
    * - 33
      - A 150 Ohm gate adds 3.85 nV/rtHz at the pins at gain two, which takes the noise to 18.4 to 18.8 nV/rtHz.
      - moderate
      - The ladder, the gate size and the noise are set together, with 19 nV/rtHz as the target at gain two.
-     - ``noise.vin_nv`` at every corner; the gates are not built yet
+     - ``noise.vin_nv`` at every corner: 18.82 nV/rtHz at slow_hot with the pass devices (``signoff sim``,
+       2026-12-26); the PMOS's channel noise is that of about twice its on-resistance, which set its width
    * - 34
      - At gain four the OTA input sits at 0.72 V, where the first cut's gain fell from 57.2 to 56.0 dB at
        slow_hot_lowrc.

@@ -22,7 +22,7 @@ C {lab_pin.sym} -620 900 2 0 {name=l2 lab=vss}
 T {plus side} -500 -460 0 0 0.3 0.3 {}
 T {minus side} -500 840 0 0 0.3 0.3 {}
 T {select restore} -500 -80 0 0 0.3 0.3 {}
-T {gain one only} 620 100 0 0 0.3 0.3 {}
+T {gain one only} 560 200 0 0 0.3 0.3 {}
 C {babad_ladder.sym} -400 -300 0 0 {name=XLP}
 N -700 -340 -500 -340 {lab=inp}
 C {lab_pin.sym} -500 -260 0 0 {name=l3 lab=vss}
@@ -85,36 +85,42 @@ C {lab_pin.sym} 360 460 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 630 2 1 {name=CFN model=cap_cmim spiceprefix=X w=7.3u l=7.3u m=1}
 N 500 740 500 660 {lab=vop}
 N 500 600 500 520 {lab=vxn}
-C {devices/pmos_lv.sym} 680 -90 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=0.76p ad=1.52p ps=4.76u pd=9.52u}
-C {lab_pin.sym} 660 -90 0 0 {name=l11 lab=selb1}
-N 700 -90 730 -90 {lab=vdd}
-C {lab_pin.sym} 730 -90 2 0 {name=l12 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 -30 0 0 {name=RCP model=rppd spiceprefix=X w=1u l=22.96u b=0 m=1 body=vss}
-N 700 -60 800 -60 {lab=branch_p}
-C {lab_wire.sym} 750 -60 0 0 {name=l31 lab=branch_p}
-C {devices/nmos_lv.sym} 780 -30 0 0 {name=MZP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 760 -30 0 0 {name=l32 lab=selb1}
-C {lab_pin.sym} 800 0 0 0 {name=l33 lab=vss}
-N 800 -30 830 -30 {lab=vss}
-C {lab_pin.sym} 830 -30 2 0 {name=l34 lab=vss}
-N 700 0 700 400 {lab=middle}
-C {lab_wire.sym} 700 160 0 1 {name=l35 lab=middle}
-C {devices/pmos_lv.sym} 680 490 2 1 {name=MSN model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=0.76p ad=1.52p ps=4.76u pd=9.52u}
-C {lab_pin.sym} 660 490 0 0 {name=l37 lab=selb1}
-N 700 490 730 490 {lab=vdd}
-C {lab_pin.sym} 730 490 2 0 {name=l38 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 430 2 1 {name=RCN model=rppd spiceprefix=X w=1u l=22.96u b=0 m=1 body=vss}
-N 700 460 800 460 {lab=branch_n}
-C {lab_wire.sym} 750 460 0 0 {name=l39 lab=branch_n}
-C {devices/nmos_lv.sym} 780 430 2 1 {name=MZN model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 760 430 0 0 {name=l40 lab=selb1}
-C {lab_pin.sym} 800 400 0 0 {name=l41 lab=vss}
-N 800 430 830 430 {lab=vss}
-C {lab_pin.sym} 830 430 2 0 {name=l42 lab=vss}
-T {series switch, 4 um} 735 -130 0 0 0.2 0.2 {}
-T {6 kOhm a side} 715 -10 0 0 0.2 0.2 {}
+N 700 -120 700 -70 {lab=vxp}
+C {devices/pmos_lv.sym} 680 -40 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=0.76p ad=1.52p ps=4.76u pd=9.52u}
+C {lab_pin.sym} 660 -40 0 0 {name=l11 lab=selb1}
+N 700 -40 730 -40 {lab=vdd}
+C {lab_pin.sym} 730 -40 2 0 {name=l12 lab=vdd}
+N 700 -10 700 10 {lab=branch_p}
+N 700 10 700 30 {lab=branch_p}
+N 700 10 880 10 {lab=branch_p}
+C {lab_wire.sym} 780 10 0 0 {name=l31 lab=branch_p}
+C {devices/nmos_lv.sym} 860 40 0 0 {name=MZP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 840 40 0 0 {name=l32 lab=selb1}
+C {lab_pin.sym} 880 70 0 0 {name=l33 lab=vss}
+N 880 40 910 40 {lab=vss}
+C {lab_pin.sym} 910 40 2 0 {name=l34 lab=vss}
+C {sg13g2_pr/rppd.sym} 700 60 0 0 {name=RCP model=rppd spiceprefix=X w=1u l=22.96u b=0 m=1 body=vss}
+N 700 90 700 310 {lab=middle}
+C {lab_wire.sym} 700 200 0 1 {name=l35 lab=middle}
+C {sg13g2_pr/rppd.sym} 700 340 2 1 {name=RCN model=rppd spiceprefix=X w=1u l=22.96u b=0 m=1 body=vss}
+N 700 370 700 390 {lab=branch_n}
+N 700 390 700 410 {lab=branch_n}
+N 700 390 880 390 {lab=branch_n}
+C {lab_wire.sym} 780 390 0 0 {name=l39 lab=branch_n}
+C {devices/nmos_lv.sym} 860 360 2 1 {name=MZN model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 840 360 0 0 {name=l40 lab=selb1}
+C {lab_pin.sym} 880 330 0 0 {name=l41 lab=vss}
+N 880 360 910 360 {lab=vss}
+C {lab_pin.sym} 910 360 2 0 {name=l42 lab=vss}
+C {devices/pmos_lv.sym} 680 440 2 1 {name=MSN model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=0.76p ad=1.52p ps=4.76u pd=9.52u}
+C {lab_pin.sym} 660 440 0 0 {name=l37 lab=selb1}
+N 700 440 730 440 {lab=vdd}
+C {lab_pin.sym} 730 440 2 0 {name=l38 lab=vdd}
+N 700 470 700 520 {lab=vxn}
+T {series switch, 4 um} 740 -80 0 0 0.2 0.2 {}
+T {6 kOhm a side} 600 70 0 0 0.2 0.2 {}
 T {holds the branch at vss
-off gain one} 840 -20 0 0 0.2 0.2 {}
+off gain one, 1 um} 930 70 0 0 0.2 0.2 {}
 C {babad_select.sym} -300 -20 0 0 {name=XS4}
 N -700 -40 -400 -40 {lab=sel4}
 C {lab_pin.sym} -300 -100 0 0 {name=l21 lab=vdd}
