@@ -318,15 +318,15 @@ except those marked as project rows.
    * - closed-loop -3 dB bandwidth
      - extracted
      - at least 20 MHz
-     - 55.1 MHz
+     - 48.7 MHz
      - slow_cold
-     - 35.1 MHz
+     - 28.7 MHz
    * - phase margin, differential loop
      - extracted
      - at least 60 deg
-     - 66.0 deg
-     - fast_hot
-     - 6.0 deg
+     - 68.2 deg
+     - slow_hot_lowrc
+     - 8.2 deg
    * - phase margin, common-mode loop
      - extracted
      - at least 60 deg
@@ -342,21 +342,21 @@ except those marked as project rows.
    * - open-loop gain, OTA input at 0.675 V (project row)
      - extracted
      - at least 60 dB
-     - 61.5 dB
+     - 61.6 dB
      - fast_hot
-     - 1.5 dB
+     - 1.6 dB
    * - open-loop gain, OTA input at 0.72 V (project row)
      - extracted
      - at least 60 dB
-     - 60.8 dB
+     - 60.9 dB
      - slow_hot_lowrc
-     - 0.8 dB
+     - 0.9 dB
    * - settling to 0.1 %, -0.25 V to +0.25 V step
      - extracted
      - at most 80 ns
-     - 28.8 ns
+     - 28.4 ns
      - slow_cold
-     - 51.2 ns
+     - 51.6 ns
    * - static gain error at typical
      - extracted
      - at most 0.5 %
@@ -372,38 +372,38 @@ except those marked as project rows.
    * - wake-up to 0.1 %, pd from the controller
      - extracted
      - at most 500 ns
-     - 84.9 ns
+     - 85.0 ns
      - slow_hot
-     - 415 ns
+     - 415.0 ns
    * - input noise at 1 MHz
      - extracted
      - at most 20 nV/rtHz
-     - 18.4 nV/rtHz
+     - 18.8 nV/rtHz
      - slow_hot
-     - 1.6 nV/rtHz
+     - 1.2 nV/rtHz
    * - third harmonic, full scale at 1 MHz (project row)
      - extracted
-     - at most -80 dBc
-     - -81.7 dBc
+     - at least 80 dB below
+     - 81.7 dB below
      - slow_hot_lowrc
-     - 1.7 dB
+     - 1.7 dB below
    * - third harmonic, full scale at 5 MHz (project row)
      - extracted
-     - at most -66 dBc
-     - -66.6 dBc
+     - at least 66 dB below
+     - 66.6 dB below
      - slow_cold
-     - 0.6 dB
+     - 0.6 dB below
    * - power-down current
      - extracted
      - at most 2 uA
-     - 1.72 uA
-     - fast_hot (alone)
-     - 0.28 uA
+     - 1.79 uA
+     - fast_hot
+     - 0.21 uA
    * - active supply current
      - extracted
      - at most 1.5 mA
      - 1.40 mA
-     - typical (alone)
+     - typical
      - 0.10 mA
    * - bias start after power-down release
      - extracted
@@ -414,21 +414,81 @@ except those marked as project rows.
    * - bias start after a 10 us supply ramp
      - extracted
      - at most 500 ns
-     - 0 ns (settled before the ramp ends)
-     - every corner
+     - 0 ns
+     - typical
      - 500 ns
-   * - input offset sigma (stretch)
+   * - recovery with both outputs held at 0.1 V (project row)
      - extracted
-     - at most 3 mV
-     - 2.70 mV (95 % upper bound 3.06 mV)
-     - typical, 100 samples (2.83 mV over the first 30, the locked row)
-     - 0.30 mV
+     - at most 500 ns
+     - 85.3 ns
+     - slow_hot
+     - 414.7 ns
+   * - output common-mode error, step (project row)
+     - extracted
+     - at most 10 mV
+     - 8.1 mV
+     - slow_hot
+     - 1.9 mV
+   * - output common-mode error, 500 ns after release (project row)
+     - extracted
+     - at most 10 mV
+     - 7.4 mV
+     - slow_hot_lowrc
+     - 2.6 mV
+   * - settled output to ready, synthesised controller (project row)
+     - extracted and standard cells
+     - at least 0 ns
+     - 415 ns
+     - slow_hot
+     - 415 ns
+   * - gain change one to four and back, settling (project row)
+     - extracted and standard cells
+     - at most 80 ns
+     - 61.0 ns
+     - slow_cold
+     - 19.0 ns
+   * - gain change, settled output to ready (project row)
+     - extracted and standard cells
+     - at least 0 ns
+     - 459 ns
+     - slow_cold
+     - 459 ns
    * - model bandwidth against the transistors
      - model and extracted
      - at most 15 %
-     - 2.8 %
-     - slow_hot
-     - 12.2 %
+     - 3.0 %
+     - fast_hot
+     - 12.0 %
+   * - model bandwidth against the transistors, gain one (project row)
+     - model and extracted
+     - at most 15 %
+     - 4.8 %
+     - typical
+     - 10.2 %
+   * - model bandwidth against the transistors, gain four (project row)
+     - model and extracted
+     - at most 15 %
+     - 1.2 %
+     - fast_hot
+     - 13.8 %
+   * - model closed-loop bandwidth (project row)
+     - model
+     - at least 20 MHz
+     - 49.7 MHz
+     - slow_cold
+     - 29.7 MHz
+   * - model gain-bandwidth (project row)
+     - model
+     - at least 60 MHz
+     - 110 MHz
+     - slow_cold
+     - 50 MHz
+   * - input offset sigma (stretch)
+     - extracted
+     - at most 3 mV
+     - 2.68 mV (95 % upper bound 3.04 mV)
+     - typical, 100 samples (2.79 mV over the first 30, the locked row)
+     - 0.32 mV
    * - controller bench failures
      - RTL in Icarus
      - 0
@@ -450,73 +510,37 @@ except those marked as project rows.
    * - controller setup slack, slow corner, 5 % derate
      - routed netlist
      - at least 0 ns
-     - 13.83 ns
+     - 14.17 ns
      - slow Liberty
-     - 13.83 ns
+     - 14.17 ns
    * - controller hold slack, slow corner, 5 % derate
      - routed netlist
      - at least 0 ns
-     - 0.40 ns
+     - 0.39 ns
      - slow Liberty
-     - 0.40 ns
+     - 0.39 ns
    * - controller setup slack, fast corner, 5 % derate
      - routed netlist
      - at least 0 ns
-     - 15.10 ns
+     - 15.23 ns
      - fast Liberty
-     - 15.10 ns
+     - 15.23 ns
    * - controller hold slack, fast corner, 5 % derate
      - routed netlist
      - at least 0 ns
-     - 0.17 ns
+     - 0.16 ns
      - fast Liberty
-     - 0.17 ns
-   * - recovery with both outputs held at 0.1 V (project row)
-     - extracted
-     - at most 500 ns
-     - 85.1 ns
-     - slow_hot
-     - 415 ns
-   * - output common-mode error, step (project row)
-     - extracted
-     - at most 10 mV
-     - 8.1 mV
-     - slow_hot
-     - 1.9 mV
-   * - output common-mode error, 500 ns after release (project row)
-     - extracted
-     - at most 10 mV
-     - 7.4 mV
-     - slow_hot_lowrc
-     - 2.6 mV
-   * - settled output to ready, synthesised controller (project row)
-     - extracted and standard cells
-     - more than 0 ns
-     - 415 ns
-     - slow_hot
-     - 415 ns
-   * - model closed-loop bandwidth (project row)
-     - model
-     - at least 20 MHz
-     - 56.2 MHz
-     - slow_cold
-     - 36.2 MHz
-   * - model gain-bandwidth (project row)
-     - model
-     - at least 60 MHz
-     - 110 MHz
-     - slow_cold
-     - 50 MHz
+     - 0.16 ns
    * - controller on its digital supply, en low, clock running (project row, beside the power-down row)
      - standard cells
      - no limit (bound at 0)
-     - 7.91 uA
+     - 16.51 uA
      - fast_hot (alone)
      - recorded
    * - controller on its digital supply, en low, clock stopped (project row, beside the power-down row)
      - standard cells
      - no limit (bound at 0)
-     - 0.99 uA
+     - 2.08 uA
      - fast_hot (alone)
      - recorded
 
@@ -532,53 +556,53 @@ except those marked as project rows.
      - fast_hot
    * - bandwidth, MHz
      - >= 20
-     - 80.1
-     - 55.1
-     - 60.8
-     - 98.3
-     - 118.5
+     - 67.8
+     - 48.7
+     - 52.4
+     - 83.5
+     - 95.3
    * - phase margin, differential, deg
      - >= 60
-     - 70.4
-     - 73.3
-     - 72.6
-     - 66.5
-     - 66.0
+     - 72.5
+     - 75.4
+     - 74.9
+     - 68.2
+     - 68.2
    * - phase margin, common mode, deg
      - >= 60
-     - 66.7
-     - 68.9
-     - 70.7
-     - 65.2
+     - 66.6
+     - 68.8
+     - 70.6
+     - 65.1
      - 64.7
    * - open-loop gain, dB
      - >= 60
-     - 67.7
-     - 69.6
+     - 67.8
+     - 69.7
      - 62.9
-     - 61.7
+     - 61.8
      - 61.4
    * - open-loop gain, OTA input at 0.675 V, dB
      - >= 60
-     - 67.9
-     - 69.9
-     - 63.5
-     - 62.5
-     - 61.5
+     - 68.0
+     - 70.1
+     - 63.6
+     - 62.6
+     - 61.6
    * - open-loop gain, OTA input at 0.72 V, dB
      - >= 60
-     - 67.5
-     - 69.3
+     - 67.6
+     - 69.4
      - 62.2
-     - 60.8
+     - 60.9
      - 61.3
    * - settling to 0.1 %, ns
      - <= 80
-     - 17.0
-     - 28.8
-     - 23.5
-     - 17.4
-     - 14.1
+     - 21.7
+     - 28.4
+     - 22.7
+     - 18.9
+     - 16.1
    * - gain error, %
      - <= 0.5
      - 0.12
@@ -588,31 +612,31 @@ except those marked as project rows.
      - 0.24
    * - wake-up to 0.1 %, ns
      - <= 500
-     - 55.1
+     - 54.5
      - 78.1
-     - 84.9
-     - 74.2
-     - 43.4
+     - 85.0
+     - 73.4
+     - 42.4
    * - input noise at 1 MHz, nV/rtHz
      - <= 20
-     - 15.0
-     - 13.9
-     - 18.4
-     - 17.1
-     - 16.5
+     - 15.4
+     - 14.5
+     - 18.8
+     - 17.6
+     - 16.8
    * - third harmonic at 1 MHz, dB below the fundamental
      - >= 80
      - 93.9
-     - 87.6
-     - 82.4
+     - 87.5
+     - 82.5
      - 81.7
      - 91.9
    * - third harmonic at 5 MHz, dB below the fundamental
      - >= 66
      - 81.9
      - 66.6
-     - 78.2
-     - 71.3
+     - 78.3
+     - 71.4
      - 84.2
    * - bias start after release, ns
      - <= 500
@@ -630,18 +654,18 @@ except those marked as project rows.
      - 0
    * - recovery from outputs at 0.1 V, ns
      - <= 500
-     - 58.7
-     - 83.0
-     - 85.1
-     - 77.6
-     - 44.3
+     - 59.2
+     - 83.5
+     - 85.3
+     - 77.7
+     - 43.7
    * - output common-mode error, step, mV
      - <= 10
      - 6.6
      - 6.5
      - 8.1
      - 7.6
-     - 3.1
+     - 3.0
    * - output common-mode error after wake-up, mV
      - <= 10
      - 6.6
@@ -652,24 +676,52 @@ except those marked as project rows.
    * - settled output to ready, ns
      - > 0
      - 441
-     - 417
+     - 416
      - 415
      - 422
      - 456
+   * - gain change, settling, ns
+     - <= 80
+     - 49.9
+     - 61.0
+     - 59.4
+     - 46.9
+     - 41.7
+   * - gain change, settled output to ready, ns
+     - > 0
+     - 470
+     - 459
+     - 461
+     - 473
+     - 478
    * - model bandwidth error, %
      - <= 15
      - 2.8
-     - 2.0
-     - 2.8
-     - 2.3
-     - 2.8
+     - 2.1
+     - 2.9
+     - 1.9
+     - 3.0
+   * - model bandwidth error at gain one, %
+     - <= 15
+     - 4.8
+     - 4.5
+     - 4.4
+     - 3.0
+     - 4.3
+   * - model bandwidth error at gain four, %
+     - <= 15
+     - 0.0
+     - 1.1
+     - 0.8
+     - 0.5
+     - 1.2
    * - model bandwidth, MHz
      - >= 20
-     - 82.4
-     - 56.2
-     - 62.4
-     - 100.5
-     - 121.5
+     - 69.6
+     - 49.7
+     - 53.8
+     - 84.8
+     - 98.0
    * - model gain-bandwidth, MHz
      - >= 60
      - 145
@@ -679,15 +731,16 @@ except those marked as project rows.
      - 186
 
 The power-down current counts the vdd current and the current that any other source drives into the macro through
-its pins (inp, inn, vocm and ``pd``), worst of ``pd`` at vdd and at 1.08 V, and each hold lasts until the current
-is flat. The controller is not part of that row. On its own digital supply of 1.08 V with ``en`` low it draws
-7.91 uA with the 50 MHz clock running and 0.99 uA with the clock stopped at fast_hot, where the macro draws 1.72 uA
-in the same run (transistors, OTA core extracted). Every bench runs with 1 TOhm from each node to ground (``rshunt``),
+its pins (inp, inn, vocm, ``pd`` and the three selects), worst of ``pd`` at vdd and at 1.08 V, and each hold lasts
+until the current is flat. The controller is not part of that row. On its own digital supply of 1.08 V with ``en``
+low it draws 16.51 uA with the 50 MHz clock running and 2.08 uA with the clock stopped at fast_hot, where the macro
+draws 1.79 uA in the same run (transistors, OTA core extracted). The three select restorers take about 36 nA of the
+macro's figure. Every bench runs with 1 TOhm from each node to ground (``rshunt``),
 which lets the operating point converge and adds 0.1 to 0.2 nA to that current.
 
 The 10 us supply ramp leaves the bias within 1 % of its operating current before the ramp ends, so that figure is
-zero at every corner. The offset of 2.70 mV is the sigma of 100 fixed-seed samples on the drawn core; the
-one-sided 95 % upper bound of that sigma is 3.06 mV, above the limit, so the stretch row is met by its figure but
+zero at every corner. The offset of 2.68 mV is the sigma of 100 fixed-seed samples on the drawn core; the
+one-sided 95 % upper bound of that sigma is 3.04 mV, above the limit, so the stretch row is met by its figure but
 not with 95 % confidence. The OTA schematic of the design before its second stage was widened gave 4.97 mV over the
 same seeds, because each side of its input pair is one 16-finger device with one length draw, where the extraction
 gives each finger its own (the design notes trace it device by device).
@@ -762,12 +815,12 @@ output compressing.
 Gain settings
 -------------
 
-The ``gains`` bench takes the closed-loop bandwidth, the differential loop, the step and the noise at gains one and
-four, in one deck that switches the selects between the two. Its rows are the project's own. The figures below are
-not from the CI run of the Results section but from ``signoff sim signoff/babad.toml gains --corner CORNER --out
-build/sim_gains_CORNER`` at each of the five corners (2026-12-26), with the OTA core extracted and the other blocks
-schematic. Every row is met at every corner. The overshoot, the tail and the peaking were read from the same runs'
-waveforms and are not printed by the bench.
+The ``gains`` bench takes the closed-loop bandwidth, the differential loop, a full-scale step and the noise at gains
+one and four, in one deck that switches the select sources between the two. Full scale is 0.5 V differential at the
+outputs at every gain, so the input step is -0.5 V to +0.5 V at the pins at gain one and -0.125 V to +0.125 V at gain four.
+Its rows and those of the model at each gain are the project's own. The figures are from the CI run of the Results
+section, with the OTA core extracted and the other blocks schematic. Every row is met at every corner but the output
+common mode, whose two rows stand open in ``signoff/pending``.
 
 .. list-table:: Gain one
    :header-rows: 1
@@ -779,17 +832,17 @@ waveforms and are not printed by the bench.
      - slow_hot_lowrc
      - fast_hot
    * - closed-loop -3 dB bandwidth, MHz (row at least 20)
-     - 101.5
-     - 76.9
-     - 59.8
-     - 92.5
-     - 115.7
+     - 70.4
+     - 49.9
+     - 54.9
+     - 88.5
+     - 101.8
    * - differential phase margin, deg (row at least 60)
-     - 65.8
-     - 66.1
-     - 71.2
-     - 63.8
-     - 65.2
+     - 74.3
+     - 76.2
+     - 76.3
+     - 69.3
+     - 70.6
    * - open-loop gain with full-scale output, dB (row at least 60)
      - 67.2
      - 69.7
@@ -797,47 +850,35 @@ waveforms and are not printed by the bench.
      - 62.0
      - 60.6
    * - static gain error, % (row at most 0.5)
-     - 0.09
-     - 0.07
-     - 0.14
-     - 0.15
+     - 0.13
+     - 0.10
      - 0.19
-   * - settling to 0.1 %, ns (row at most 80)
-     - 62.0
-     - 75.3
-     - 68.8
-     - 47.1
-     - 47.6
+     - 0.21
+     - 0.26
+   * - settling to 0.1 % of a full-scale step, ns (row at most 80)
+     - 18.0
+     - 28.3
+     - 24.2
+     - 18.8
+     - 15.2
    * - input noise at 1 MHz, nV/rtHz (recorded)
-     - 26.4
-     - 27.5
-     - 32.2
-     - 30.8
-     - 27.2
-   * - output common-mode error, mV (printed)
+     - 32.1
+     - 33.3
+     - 39.3
+     - 37.7
+     - 33.3
+   * - output common-mode error, mV (row at most 10, open)
      - 18.8
      - 22.0
      - 19.9
      - 20.4
      - 12.8
-   * - step overshoot, %
-     - 11.1
-     - 14.4
-     - 11.1
-     - 16.0
-     - 11.9
-   * - time constant of the step tail, ns
-     - 9.5
-     - 9.1
-     - 10.0
-     - 6.7
-     - 7.9
-   * - closed-loop peaking, dB
-     - 0.02
-     - 0.00
-     - 0.24
-     - 0.43
-     - 0.26
+   * - model bandwidth error, % (row at most 15)
+     - 4.8
+     - 4.5
+     - 4.4
+     - 3.0
+     - 4.3
 
 .. list-table:: Gain four
    :header-rows: 1
@@ -849,17 +890,17 @@ waveforms and are not printed by the bench.
      - slow_hot_lowrc
      - fast_hot
    * - closed-loop -3 dB bandwidth, MHz (row at least 20)
-     - 32.6
+     - 32.5
      - 24.1
      - 25.5
-     - 38.0
-     - 44.2
+     - 37.9
+     - 44.1
    * - differential phase margin, deg (row at least 60)
-     - 83.7
+     - 83.9
+     - 85.5
      - 85.3
-     - 85.1
-     - 80.7
-     - 81.3
+     - 80.8
+     - 81.4
    * - open-loop gain with full-scale output, dB (row at least 60)
      - 68.8
      - 70.7
@@ -872,39 +913,64 @@ waveforms and are not printed by the bench.
      - 0.28
      - 0.31
      - 0.36
-   * - settling to 0.1 %, ns (row at most 80)
-     - 39.3
-     - 55.1
-     - 50.1
-     - 34.1
+   * - settling to 0.1 % of a full-scale step, ns (row at most 80)
+     - 39.4
+     - 55.2
+     - 50.2
+     - 34.2
      - 28.3
    * - input noise at 1 MHz, nV/rtHz (recorded)
      - 13.9
      - 13.8
      - 17.1
      - 16.4
-     - 14.7
-   * - output common-mode error, mV (printed)
+     - 14.6
+   * - output common-mode error, mV (row at most 10, open)
      - 1.8
      - 4.0
      - 10.7
      - 16.6
      - 5.9
+   * - model bandwidth error, % (row at most 15)
+     - 0.0
+     - 1.1
+     - 0.8
+     - 0.5
+     - 1.2
 
-At gain one the switched R-C branch across the OTA inputs leaves a doublet. The step overshoots by 11 to 16 % and
-returns with a tail of 6.7 to 10 ns, longest with wcs passives, so the settling at gain one is set by the tail and
-not by the 60 to 116 MHz bandwidth. It is 75.3 ns at slow_cold against the row's 80 ns, and the plan's target of
-40 ns at gain one is missed at every corner. The same doublet gives up to 0.43 dB of peaking near 25 MHz in the
-closed-loop response (slow_hot_lowrc). Gain four settles without overshoot, in 55.1 ns at slow_cold against the
-plan's 60 ns, and its bandwidth is lowest there (24.1 MHz).
+At typical the operating points of gain one converge only through ngspice's transient fallback, which the sign-off
+command notes for the bench; the figures there lie between those of the neighbouring corners. Gain one's step settles
+without a slow tail, because its switched resistor lowers the feedback factor at every frequency (design notes,
+"Gain one's doublet tail"). Its input-referred noise is the larger because the loop's noise gain is 2.75 against the
+signal gain of one. The output common mode follows the OTA input's level, 0.675 V at gain one against 0.70 V at gain
+two, so at gain one it sits 12.8 to 22.0 mV from vocm (design notes and ``signoff/pending``).
 
-The open-loop gain at gain one is 60.6 dB at fast_hot, below the plan's target of 62 dB at every corner. The output
-common mode at gain one sits 12.2 to 22.0 mV below vocm, already 12.3 to 20.4 mV at zero input, because the OTA
-input at 0.675 V moves the OTA tail's current (design notes, Open-loop gain over the input common mode). That is
-beyond the 10 mV of the project's row, which the step bench holds at gain two. At gain four the output common mode
-stays within 4 mV of vocm at zero input and rises with full-scale output, to 16.6 mV at slow_hot_lowrc. The gains
-bench prints this error and no row judges it. The input noise at gain one is higher than at gain two because the
-noise gain is twice the signal gain there.
+A gain change is timed by the ``gain_change`` bench: the synthesised controller releases the driver at gain one with
++0.125 V at the pins, changes the code to gain four at 701 ns and back at 1301 ns, and the bench times the output to
+0.1 % of its held value from the rise of each new select. Between the make and the break both taps are joined for
+one clock period, through their pass devices.
+
+.. list-table:: Gain change, from the CI run
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - slow_hot_lowrc
+     - fast_hot
+   * - settling after the slower change, ns (row at most 80)
+     - 49.9
+     - 61.0
+     - 59.4
+     - 46.9
+     - 41.7
+   * - settled output to ready, ns (row more than 0)
+     - 470
+     - 459
+     - 461
+     - 473
+     - 478
 
 Behavioural model
 -----------------

@@ -1,32 +1,44 @@
 # BABAD
 
 BABAD is a fully differential ADC driver macro on IHP SG13G2, built from sg13_lv devices. It takes a differential
-signal at a source common mode of 0.75 V and drives the sampling input of the sensor chip's converter with twice
-that signal at an output common mode of 0.6 V, into 1 pF on each output. A two-stage Miller OTA sits inside an
-rppd feedback network of gain two, a continuous-time common-mode feedback holds the outputs at vocm, and a
+signal at a source common mode of 0.75 V and drives the sampling input of the sensor chip's converter with one, two
+or four times that signal at an output common mode of 0.6 V, into 1 pF on each output. A two-stage Miller OTA sits
+inside a tapped rppd feedback ladder, a continuous-time common-mode feedback holds the outputs at vocm, and a
 beta-multiplier bias generator feeds every block and shuts the macro down on `pd`.
 
 ```
-              Rin = 3 kOhm        Rf = 6 kOhm
- inp ───────────/\/\────┬──────────/\/\──────────── outn ─┐
-                      vxp                                  │
-                        │     ┌──────────────┐             │
-                        └─────┤+            +├──── outp ───┼── 1 pF
-                        ┌─────┤-  babad_ota -├──── outn ───┼── 1 pF
-                        │     └──────▲───────┘             │
-                      vxn            │ vcmfb               │
- inn ───────────/\/\────┴──────────/\/\──────────── outp ──┘
-                                     │
+              tapped rppd ladder, 30 units of 300 Ohm a side
+ inp ──6u──┬──4u──┬──5u──┬─────15u───────── outn ─┐
+           t4     t2     t1                        │
+           └─P4───┴─P2───┴─P1── vxp                │
+                                 │  ┌─────────────┐│
+                                 └──┤+          +├┴── outp ── 1 pF
+                                 ┌──┤-  babad_ota -├── outn ── 1 pF
+                                 │  └──────▲──────┘
+                                vxn        │ vcmfb   (mirror ladder from inn to outp)
                     babad_cmfb ◄──── outp, outn, vocm
  pd ──► babad_bias ──► vbn, vbp, pdr, pdb to every block
- clk, rst_n, en, gain, wake_cycles ──► babad_ctrl ──► pd, sel1, sel2, sel4, ready
+ clk, rst_n, en, gain[1:0], wake_cycles ──► babad_ctrl ──► pd, sel1, sel2, sel4, ready
 ```
+
+Each side's ladder runs from the input pin to the opposite output, and a PMOS pass device joins the tap of the
+selected gain to the OTA input, so the gain is a ratio of unit counts and the pass device carries only the OTA's
+gate current. An 80 fF capacitor across each Rf offsets the pass devices' capacitance on the feedback node, and at
+gain one a switched resistor across the OTA inputs lowers the feedback factor to that of gain two.
+
+| gain[1:0] | gain | select | tap from the input pin | Rin, Rf |
+|---|---|---|---|---|
+| 0 | 1 | sel1 | 15 units | 4.5, 4.5 kOhm |
+| 1 (reset) | 2 | sel2 | 10 units | 3.0, 6.0 kOhm |
+| 2 | 4 | sel4 | 6 units | 1.8, 7.2 kOhm |
+| 3 | last legal gain kept | | | |
 
 A small controller, `babad_ctrl` (SystemVerilog on the sg13g2 standard cells), synchronises the sensor chip's
 enable, drives `pd` from a register, and raises `ready` exactly `wake_cycles` clock periods (25 at 50 MHz, 500 ns)
-after `pd` falls. It also decodes a two-bit gain code into the selects of gains one, two and four, make before
-break, for the gain taps that the feedback network does not have yet. A Verilog-A model of the driver, compiled by
-OpenVAF, is fitted to the transistor blocks at each corner.
+after `pd` falls. It decodes the gain code into `sel1`, `sel2` and `sel4`, make before break: the new select rises
+one period after the code is registered, the old one falls one period later, and `ready`, cleared at the make, rises
+`wake_cycles` periods after the break. A Verilog-A model of the driver, compiled by OpenVAF, is fitted to the
+transistor blocks at each corner.
 
 The OTA core is drawn (`layout/babad_ota.tcl`, 203 x 91 um, 18532 um2) and every row of the driver runs on its
 extracted netlist. The CMFB, the bias generator and the feedback network are xschem schematics.
@@ -147,7 +159,7 @@ redraws the OTA schematic and layout pictures.
 | path | content |
 |---|---|
 | `spice/babad.spice` | top level, hand-written SPICE |
-| `xschem/babad_*.sch`, `.sym` | the four leaf cells, drawn by hand |
+| `xschem/babad_*.sch`, `.sym` | the four leaf cells and the select restorer, drawn by hand, and the ladder `babad_ladder.sch`, typed out by `xschem/ladder.py` |
 | `layout/babad_ota.tcl` | the Magic script that draws the OTA core, and `extblock.py`, which adds the rppd's EXTBlock to its GDS |
 | `benches/*.sp` | one ngspice deck for each bench of the sign-off configuration |
 | `meas/` | the measurements that the benches' post scripts make (settling, double injection, gain error, noise, start-up, harmonics) |
