@@ -765,28 +765,28 @@ which leaves out the second stage and the high output's compression.
      - fast_hot
    * - third harmonic, 1 MHz (row at least 80)
      - 93.9
-     - 87.6
-     - 82.4
+     - 87.5
+     - 82.5
      - 81.7
      - 91.9
    * - third harmonic, 5 MHz (row at least 66)
      - 81.9
      - 66.6
-     - 78.2
-     - 71.3
+     - 78.3
+     - 71.4
      - 84.2
    * - second harmonic, 1 MHz
-     - 167
-     - 161
-     - 162
-     - 165
-     - 169
+     - 167.2
+     - 160.8
+     - 162.1
+     - 164.6
+     - 169.1
    * - second harmonic, 5 MHz
-     - 136
-     - 128
-     - 133
-     - 139
-     - 146
+     - 136.0
+     - 127.8
+     - 133.9
+     - 139.8
+     - 146.7
    * - output common mode at twice the signal frequency, 1 MHz
      - 59.1
      - 50.8
@@ -1282,6 +1282,11 @@ Open rows
   against the project's 10 mV, and a third harmonic at 1 MHz 78.9 dB below the fundamental against the project's
   80 dB. No corner of the specification holds that crossing. The design notes give the cause and the six attempts
   made on it.
+* The output common mode at gain one, 12.8 to 22.0 mV from vocm at the five corners (22.0 mV at slow_cold), and at
+  gain four with full-scale output, up to 16.6 mV (slow_hot_lowrc), against the project's 10 mV of gain two. The OTA
+  input sits 25 mV lower at gain one and 20 mV higher at gain four, which moves the OTA tail mirror's current through
+  its output conductance while the CMFB's tails, cascoded from vocm, stay. No repair has been tried yet. With these
+  two rows open the driver's configuration ends in SIGNOFF OPEN.
 
 Crossings of the ranges
 -----------------------

@@ -455,6 +455,14 @@ Gain one's doublet tail
    low frequency, which falls to that of gain two, so the gain error and the input-referred noise and offset of gain
    one rise towards those of gain two.
 
+Transient fallback at gain one (open)
+   At typical every operating point of gain one is reached only through ngspice's transient fallback, after gmin and
+   source stepping fail; gain two and gain four converge at every corner, and gain one at the four other corners.
+   It happens in the ``gains`` bench and in a copy of ``loop_dm`` at gain one alike. More iterations (itl1 = 500) and
+   50 gmin steps did not help, and with the gain-one branch left out two of four points still fell back. The
+   circuit has no floating node at gain one, and the figures at typical lie between those of the neighbouring
+   corners, but the cause is not found.
+
 Select restorers' leakage
    The first select restorers copied the pd restorer of the bias generator, and at ff, 1.32 V and 125 C each leaked
    about 50 nA, which took the power-down current from 1.72 to 1.91 uA (``supply`` at fast_hot). A short NMOS leaks

@@ -66,58 +66,63 @@ the extracted core in a schematic driver. The worst corner is named, and the mar
 
 | row | limit | figure | margin | worst corner |
 |---|---|---|---|---|
-| closed-loop -3 dB bandwidth | at least 20 MHz | 55.1 MHz (80.1 at typical) | 35.1 MHz | slow_cold |
-| phase margin, differential loop | at least 60 deg | 66.0 deg (70.4 at typical) | 6.0 deg | fast_hot |
-| phase margin, common-mode loop | at least 60 deg | 64.7 deg (66.7 at typical) | 4.7 deg | fast_hot |
-| open-loop gain | at least 60 dB | 61.4 dB (67.7 at typical) | 1.4 dB | fast_hot |
-| open-loop gain with the OTA input at 0.675 V, where gain one puts it (project row) | at least 60 dB | 61.5 dB | 1.5 dB | fast_hot |
-| open-loop gain with the OTA input at 0.72 V, where gain four puts it (project row) | at least 60 dB | 60.8 dB | 0.8 dB | slow_hot_lowrc |
-| settling to 0.1 %, -0.25 V to +0.25 V input step | at most 80 ns | 28.8 ns (17.0 at typical) | 51.2 ns | slow_cold |
+| closed-loop -3 dB bandwidth | at least 20 MHz | 48.7 MHz (67.8 at typical) | 28.7 MHz | slow_cold |
+| phase margin, differential loop | at least 60 deg | 68.2 deg (72.5 at typical) | 8.2 deg | slow_hot_lowrc |
+| phase margin, common-mode loop | at least 60 deg | 64.7 deg (66.6 at typical) | 4.7 deg | fast_hot |
+| open-loop gain | at least 60 dB | 61.4 dB (67.8 at typical) | 1.4 dB | fast_hot |
+| open-loop gain with the OTA input at 0.675 V, where gain one puts it (project row) | at least 60 dB | 61.6 dB | 1.6 dB | fast_hot |
+| open-loop gain with the OTA input at 0.72 V, where gain four puts it (project row) | at least 60 dB | 60.9 dB | 0.9 dB | slow_hot_lowrc |
+| settling to 0.1 %, -0.25 V to +0.25 V input step | at most 80 ns | 28.4 ns (21.7 at typical) | 51.6 ns | slow_cold |
 | static gain error at typical | at most 0.5 % | 0.12 % | 0.38 % | typical |
 | static gain error | at most 0.5 % | 0.24 % | 0.26 % | fast_hot |
-| wake-up to 0.1 %, pd from the synthesised controller | at most 500 ns | 84.9 ns (55.1 at typical) | 415 ns | slow_hot |
-| input noise at 1 MHz | at most 20 nV/rtHz | 18.4 nV/rtHz (15.0 at typical) | 1.6 nV/rtHz | slow_hot |
-| third harmonic of a full-scale sine at 1 MHz (project row) | at most -80 dBc | -81.7 dBc (-93.9 at typical) | 1.7 dB | slow_hot_lowrc |
-| third harmonic of a full-scale sine at 5 MHz (project row) | at most -66 dBc | -66.6 dBc (-81.9 at typical) | 0.6 dB | slow_cold |
-| power-down current | at most 2 uA | 1.72 uA | 0.28 uA | fast_hot |
+| wake-up to 0.1 %, pd from the synthesised controller | at most 500 ns | 85.0 ns (54.5 at typical) | 415 ns | slow_hot |
+| input noise at 1 MHz | at most 20 nV/rtHz | 18.8 nV/rtHz (15.4 at typical) | 1.2 nV/rtHz | slow_hot |
+| third harmonic of a full-scale sine at 1 MHz (project row) | at least 80 dB below | 81.7 dB below (93.9 at typical) | 1.7 dB | slow_hot_lowrc |
+| third harmonic of a full-scale sine at 5 MHz (project row) | at least 66 dB below | 66.6 dB below (81.9 at typical) | 0.6 dB | slow_cold |
+| power-down current | at most 2 uA | 1.79 uA | 0.21 uA | fast_hot |
 | active supply current | at most 1.5 mA | 1.40 mA | 0.10 mA | typical |
 | bias start after power-down release | at most 500 ns | 69 ns | 431 ns | slow_hot |
-| bias start after a 10 us supply ramp | at most 500 ns | 0 ns (settled before the ramp ends) | 500 ns | every corner |
-| input offset sigma (stretch), 100 samples | at most 3 mV | 2.70 mV (95 % upper bound 3.06 mV; 2.83 mV over the locked row's 30) | 0.30 mV | typical |
-| model bandwidth against the transistors | at most 15 % | 2.8 % | 12.2 % | slow_hot |
-| controller testbench failures, unknown outputs after reset | 0 | 0 and 0 | met | no corner (Icarus) |
-| controller after the stock flow: violations, setup and hold slack with a 5 % derate | 0, at least 0 ns | 0; setup 13.83 and 15.10 ns, hold 0.40 and 0.17 ns | met | slow and fast Liberty |
-| recovery with both outputs held at 0.1 V (project row) | at most 500 ns | 85.1 ns | 415 ns | slow_hot |
+| recovery with both outputs held at 0.1 V (project row) | at most 500 ns | 85.3 ns | 415 ns | slow_hot |
 | output common-mode error, step (project row) | at most 10 mV | 8.1 mV | 1.9 mV | slow_hot |
 | output common-mode error, 500 ns after release (project row) | at most 10 mV | 7.4 mV | 2.6 mV | slow_hot_lowrc |
-| settled output to ready from the synthesised controller (project row) | more than 0 ns | 415 ns | 415 ns | slow_hot |
-| model closed-loop bandwidth (project row) | at least 20 MHz | 56.2 MHz | 36.2 MHz | slow_cold |
+| settled output to ready from the synthesised controller (project row) | at least 0 ns | 415 ns | 415 ns | slow_hot |
+| gain change one to four and back, settling (project row) | at most 80 ns | 61.0 ns | 19.0 ns | slow_cold |
+| gain change, settled output to ready (project row) | at least 0 ns | 459 ns | 459 ns | slow_cold |
+| model bandwidth against the transistors | at most 15 % | 3.0 % | 12.0 % | fast_hot |
+| model bandwidth against the transistors at gains one and four (project rows) | at most 15 % | 4.8 % and 1.2 % | 10.2 % | typical, fast_hot |
+| model closed-loop bandwidth (project row) | at least 20 MHz | 49.7 MHz | 29.7 MHz | slow_cold |
 | model gain-bandwidth (project row) | at least 60 MHz | 110 MHz | 50 MHz | slow_cold |
-| controller on its digital supply in power-down, clock running and stopped (project rows, bound at zero only) | no limit | 7.91 uA and 0.99 uA | recorded | fast_hot |
+| input offset sigma (stretch), 100 samples | at most 3 mV | 2.68 mV (95 % upper bound 3.04 mV; 2.79 mV over the locked row's 30) | 0.32 mV | typical |
+| controller testbench failures, unknown outputs after reset | 0 | 0 and 0 | met | no corner (Icarus) |
+| controller after the stock flow: violations, setup and hold slack with a 5 % derate | 0, at least 0 ns | 0; setup 14.17 and 15.23 ns, hold 0.39 and 0.16 ns | met | slow and fast Liberty |
+| controller on its digital supply in power-down, clock running and stopped (project rows, bound at zero only) | no limit | 16.51 uA and 2.08 uA | recorded | fast_hot |
 
-The rows of gains one and four are the project's own and are judged by the `gains` bench. Its figures at the five
-corners come from single `signoff sim` runs of that bench and not from this CI run, and the datasheet gives them
-(Gain settings). Every one of those rows is met. At gain one the step settles in 75.3 ns at slow_cold against 80 ns,
-held back by the tail of the switched R-C branch across the OTA inputs.
+The rows of gains one and four are the project's own and are judged by the `gains` bench in the same run. Every one
+of them is met at the five corners (phase margin 69.3 deg at gain one and 80.8 deg at gain four, settling 28.3 and
+55.2 ns, gain error 0.26 and 0.36 %, bandwidth 49.9 and 24.1 MHz, open-loop gain 60.6 and 62.2 dB, each at its worst
+corner) but the output common mode, which sits up to 22.0 mV from vocm at gain one and 16.6 mV at gain four against
+10 mV. Those two rows stand open in `signoff/pending`, so the driver's configuration ends in SIGNOFF OPEN. The
+datasheet gives every figure at every gain and corner (Gain settings).
 
 The configuration of the drawn core alone (`signoff/babad_ota.toml`) passes the kit's DRC deck with no error and the
-LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 55.1 MHz at slow_cold
+LVS match, and holds the closed-loop bandwidth of the driver with the extracted core at 48.7 MHz at slow_cold
 (SIGNOFF PASS). The extraction adds 1482 fF of wiring, and `make matching` finds every differential node pair of the
 OTA within 1 % in extracted capacitance (design notes). The project's own rule scripts on the same GDS give 5.6 um
 as the largest distance from N+ to a substrate tie (LU.b, 20 um) and a worst wide-metal margin of +0.02 um on
-Metal2. All four planted faults are caught: a broken input-pair strap fails LVS; the missing nulling resistor,
+Metal2. All five planted faults are caught: a broken input-pair strap fails LVS; the missing nulling resistor,
 patched into the schematic and the layout script, takes the differential margin to 50.8 deg at fast_hot; the bias
 resistor at four times its length takes the model's gain-bandwidth to 39.2 MHz at slow_hot; and an off-by-one ready
-count gives 110 failures in the controller testbench.
+count gives 318 failures and a select that breaks before it makes 553 in the controller testbench.
 
-The whole CI run took 13 min 16 s on 8 cores, and both configurations end in SIGNOFF PASS. Every row of the
-specification is met at its five corners. The misses at the ff, 1.08 V, 125 C crossing, outside those corners, stand
-in `signoff/pending` with their figures and the attempts made on them. Every part, cell and fault of the
+The whole CI run took 32 min 19 s on 8 cores, 26 min of it the driver's benches, of which the gain-change bench is
+the longest (about 14 minutes a corner, five side by side). The configuration of the drawn core ends in SIGNOFF PASS
+and that of the driver in SIGNOFF OPEN, with the two output common-mode rows of gains one and four open. Every row of
+the specification is met at its five corners. The misses at the ff, 1.08 V, 125 C crossing, outside those corners,
+stand in `signoff/pending` with their figures and the attempts made on them. Every part, cell and fault of the
 specification is built. The offset stretch row is met on the drawn core by its figure, but the upper bound of its
-sigma lies above the limit. The schematic of the design before the second stage was widened gave 4.97 mV over the
-same seeds, and the design notes trace the difference to the input pair's shared length draw. The third harmonic at 5 MHz misses the plan's aim of -70 dBc at
-slow_cold (-66.6 dBc) and meets the project's row of -66 dBc there by 0.6 dB. No mismatch is drawn in the distortion
-bench, so its second harmonic is no figure of silicon.
+sigma lies above the limit. The third harmonic at 5 MHz misses the plan's aim of -70 dBc at slow_cold (-66.6 dBc)
+and meets the project's row of -66 dBc there by 0.6 dB. No mismatch is drawn in the distortion bench, so its second
+harmonic is no figure of silicon.
 
 The datasheet in `doc/datasheet.rst` has every figure at every corner, and `doc/design_review.rst` and
 `doc/design_notes.rst` hold the review findings, the design failures met so far, the attempts on the open-loop gain
