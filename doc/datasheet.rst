@@ -1040,58 +1040,73 @@ output half its way from its power-down value to its active value. The small-sig
 the closed-loop bandwidth, which the model then gives in the same ladder at each gain with that gain's select
 driven. Every closed-loop run must show the gain of its select within 5 % at 100 Hz.
 
-The gain-one switch of the ladder sits between two capacitors, so its channel has no DC path but leakage. From a
-cold start the transistors' op at gain one fails Newton, and the transient op that ngspice then takes leaves the
-channel at 0.66 V, where the switch barely conducts at slow_cold, against 0.38 V in the model's op. The
-transistors' op at gain one therefore starts from the ladder's nodes in the model's gain-one op and from the other
-nodes of their own gain-four op, and an AC run whose op needed a transient fails the bench.
+The first gain-one branch of the ladder left a node between two capacitors with no DC path but leakage, which set
+it differently in the transistors' and the model's operating points (design notes). The branch now has a DC path in
+every state. The transistors' op at gain one still starts from the ladder's nodes in the model's gain-one op and from
+the other nodes of their own gain-four op, and an AC run whose op needed a transient fails the bench.
 
-.. list-table:: Model against the transistors at each gain, and the wake-up points (extracted core, programmable ladder)
+.. list-table:: Model against the transistors at each gain, and the wake-up points (extracted core, programmable ladder, CI run)
    :header-rows: 1
 
    * - figure
      - typical
      - slow_cold
+     - slow_hot
+     - slow_hot_lowrc
      - fast_hot
    * - closed-loop bandwidth at gain one, model / transistors, MHz
-     - 82.6 / 78.8
-     - 54.1 / 51.5
-     - 120.0 / 115.5
+     - 73.8 / 70.4
+     - 52.1 / 49.9
+     - 57.3 / 54.8
+     - 91.1 / 88.5
+     - 106.2 / 101.8
    * - closed-loop bandwidth at gain two, model / transistors, MHz
-     - 69.8 / 67.9
-     - 49.8 / 48.8
-     - 97.9 / 95.1
+     - 69.6 / 67.7
+     - 49.7 / 48.6
+     - 53.8 / 52.3
+     - 84.8 / 83.2
+     - 98.0 / 95.1
    * - closed-loop bandwidth at gain four, model / transistors, MHz
-     - 32.6 / 32.6
-     - 23.8 / 24.1
-     - 44.7 / 44.2
+     - 32.5 / 32.5
+     - 23.8 / 24.0
+     - 25.7 / 25.5
+     - 38.1 / 37.9
+     - 44.6 / 44.1
    * - bandwidth error at gains one, two and four, %
-     - 4.8, 2.8, 0.04
-     - 5.1, 2.1, 1.1
-     - 3.8, 3.0, 1.2
+     - 4.8, 2.8, 0.0
+     - 4.5, 2.1, 1.1
+     - 4.4, 2.9, 0.8
+     - 3.0, 1.9, 0.5
+     - 4.3, 3.0, 1.2
    * - wake_delay, wake_lag, ns
-     - 25.2, 12.8
-     - 33.6, 19.1
      - 24.3, 14.6
+     - 34.6, 17.9
+     - 50.9, 14.3
+     - 41.7, 23.1
+     - 31.8, 3.4
    * - wake-up to 50 %, model / transistors, ns
-     - 33.6 / 33.6
-     - 48.7 / 48.6
-     - 30.2 / 30.2
+     - 33.7 / 33.6
+     - 48.9 / 48.9
+     - 52.9 / 52.8
+     - 47.0 / 47.0
+     - 29.5 / 30.2
    * - wake-up to 0.1 %, model / transistors, ns
-     - 54.7 / 54.9
-     - 79.8 / 79.7
-     - not within the 397.5 ns record
+     - 56.0 / 55.9
+     - 79.9 / 79.9
+     - 87.0 / 86.6
+     - 74.9 / 75.0
+     - 45.9 / 43.7
    * - runs of the wake fit
-     - 1
      - 4
      - 4
+     - 5
+     - 4
+     - 15
 
-These figures come from one ``signoff sim signoff/babad.toml model --corner CORNER`` at each of the three corners,
-with the OTA core extracted and the other blocks as schematics. No other corner was run with this bench. At
-fast_hot neither wake-up comes within 0.1 % in the record. Both overshoot by several millivolts and creep back over
-hundreds of nanoseconds, and the model shows the same tail as the transistors, so it comes from the ladder that they
-share (design notes, Wake-up tail at fast_hot). The fit there follows the 50 % point alone. The two extra AC runs of
-the transistors take about 5 s of the bench's 59 to 67 s.
+These figures are from the CI run of the Results section, with the OTA core extracted and the other blocks as
+schematics. At fast_hot the wake fit ends at its limit of 15 runs with the 50 % point 2.4 % and the 0.1 % point 4.9 %
+from the transistors', so the fit keeps its nearest result and says so. The two extra AC runs of the transistors
+take about 5 s of the bench's minute.
 
 The table below is from the CI run of the fixed gain-two network, whose model had a single enable lag of time
 constant ``wake_tau`` tuned to the 0.1 % point.
@@ -1292,10 +1307,9 @@ Crossings of the ranges
 -----------------------
 
 Outside the five corners the ranges of the specification also cross. ``make crossings`` runs every bench but the
-mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from those benches run on
-2026-12-25 as single ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` commands, six at a time, with the
-redrawn OTA core extracted and the other blocks schematic, before the sign-off configuration set its 1 TOhm shunt
-(which adds 0.1 to 0.2 nA to the power-down current). It is a record and gates nothing.
+mismatch run at four more corners (``sweeps/crossings.toml``). The figures below are from ``JOBS=7 make crossings``
+on 2026-12-26 with the programmable ladder, the OTA core extracted and the other blocks schematic. It is a record
+and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -1306,58 +1320,58 @@ redrawn OTA core extracted and the other blocks schematic, before the sign-off c
      - ff, 1.32 V, -40 C, wcs
      - ff, 1.08 V, 125 C, bcs
    * - bandwidth, MHz
-     - 88.7
-     - 72.3
-     - 65.1
-     - 106.3
+     - 77.2
+     - 59.6
+     - 55.6
+     - 88.2
    * - phase margin, differential, deg
-     - 67.8
-     - 72.6
-     - 73.9
-     - 66.9
+     - 69.1
+     - 75.5
+     - 76.5
+     - 68.7
    * - phase margin, common mode, deg
-     - 62.5
-     - 71.0
-     - 69.7
+     - 62.4
+     - 70.9
+     - 69.6
      - 67.0
    * - open-loop gain, dB
-     - 68.9
-     - 62.2
-     - 70.1
-     - 57.5 (missed)
+     - 69.1
+     - 62.3
+     - 70.2
+     - 57.6 (missed)
    * - open-loop gain, OTA input at 0.675 V, dB
-     - 69.3
+     - 69.5
      - 62.4
-     - 70.3
+     - 70.4
      - 58.5 (missed)
    * - open-loop gain, OTA input at 0.72 V, dB
-     - 68.6
+     - 68.8
      - 62.1
-     - 69.9
+     - 70.0
      - 56.5 (missed)
    * - settling, ns
-     - 22.8
-     - 20.2
-     - 24.2
-     - 15.5
+     - 23.9
+     - 19.0
+     - 23.4
+     - 17.4
    * - gain error, %
      - 0.10
-     - 0.21
+     - 0.22
      - 0.09
      - 0.31
    * - wake-up, pd from the controller, ns
-     - 66.1
-     - 54.6
+     - 65.5
+     - 54.4
      - 52.0
-     - 69.7
+     - 69.5
    * - recovery from outputs at 0.1 V, ns
-     - 79.3
-     - 53.9
-     - 51.0
-     - 70.2
+     - 79.5
+     - 53.8
+     - 51.4
+     - 69.9
    * - settled output to ready, ns
-     - 421
-     - 445
+     - 420
+     - 446
      - 448
      - 430
    * - output common-mode error after wake-up, mV
@@ -1367,39 +1381,89 @@ redrawn OTA core extracted and the other blocks schematic, before the sign-off c
      - 16.1 (missed)
    * - output common-mode error, step, mV
      - 7.1
-     - 2.4
+     - 2.3
      - 2.2
      - 16.1 (missed)
    * - third harmonic at 1 MHz, dB below the fundamental
-     - 88.5
+     - 88.4
      - 92.2
      - 98.6
      - 78.9 (missed)
    * - third harmonic at 5 MHz, dB below the fundamental
-     - 80.1
-     - 87.9
+     - 80.2
+     - 87.8
      - 72.1
      - 68.5
+   * - gain change, settling, ns
+     - 47.3
+     - 53.0
+     - 54.7
+     - 45.2
+   * - gain change, settled output to ready, ns
+     - 473
+     - 467
+     - 465
+     - 475
+   * - gain one: phase margin, deg
+     - 69.4
+     - 77.9
+     - 78.8
+     - 70.7
+   * - gain one: open-loop gain, dB
+     - 69.2
+     - 61.4
+     - 69.3
+     - 57.5 (missed)
+   * - gain one: settling, ns
+     - 24.9
+     - 21.8
+     - 25.4
+     - 16.3
+   * - gain one: output common-mode error, mV
+     - 22.1 (missed)
+     - 12.2 (missed)
+     - 14.1 (missed)
+     - 15.9 (missed)
+   * - gain four: phase margin, deg
+     - 81.2
+     - 86.2
+     - 86.6
+     - 81.4
+   * - gain four: open-loop gain, dB
+     - 70.2
+     - 63.3
+     - 71.3
+     - 57.9 (missed)
+   * - gain four: settling, ns
+     - 37.3
+     - 42.7
+     - 46.6
+     - 32.3
+   * - gain four: output common-mode error, mV
+     - 2.9
+     - 6.0
+     - 6.1
+     - 23.5 (missed)
    * - model bandwidth error, %
-     - 1.7
-     - 10.3
-     - 7.1
-     - 2.6
+     - 1.8
+     - 8.1
+     - 7.5
+     - 2.4
    * - noise, nV/rtHz
-     - 13.0
-     - 17.8
      - 13.5
-     - 16.8
+     - 18.0
+     - 13.7
+     - 17.1
    * - bias start after release, ns
      - 63
      - 48
      - 42
      - 52
    * - power-down current, uA
-     - 0.0001656
-     - 1.721
-     - 0.005016
-     - 1.636
+     - 0.001088
+     - 1.791
+     - 0.007275
+     - 1.683
    * - active supply current, mA (held at typical alone)
      - 1.05
      - 1.88
@@ -1407,7 +1471,8 @@ redrawn OTA core extracted and the other blocks schematic, before the sign-off c
      - 2.17
 
 Fast devices at 1.08 V and 125 C are the worst case for the open-loop gain, the output common mode and the 1 MHz
-third harmonic, which no corner of the specification holds.
+third harmonic, which no corner of the specification holds, and the open-loop gain there misses at every gain. The
+output common mode at gain one misses at every crossing, as at the five corners.
 
 Plots
 -----

@@ -817,7 +817,9 @@ Wake-up tail at fast_hot
    gain-one branch float while its switch is off. On the plus side the node is kicked to -0.16 V when vxp falls
    from 0.88 V in power-down to 0.70 V, and it returns through leakage. The wake bench at fast_hot gives 579.5 ns against the
    specification's 500 ns, and a ready margin of -79.6 ns (``signoff sim signoff/babad.toml wake --corner
-   fast_hot``, OTA core extracted, run once).
+   fast_hot``, OTA core extracted, run once). The branch now holds each side at vss off gain one and has no
+   capacitor (Feedback network, "Floating node of gain one's branch"), and the CI run gives 42.4 ns at fast_hot, and
+   the model bench's 0.1 % points there 45.9 ns for the model against 43.7 ns for the transistors.
 
 Wake bench with the controller
    The first wake bench with the synthesised controller took 11.5 minutes at typical. ngspice holds the largest

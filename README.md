@@ -147,7 +147,7 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
 ranges of the specification cross outside its five corners, as a record outside CI. It runs every bench there and
-exits non-zero while a row is missed (two are, at one crossing, listed in `signoff/pending`). `make analysis` writes
+exits non-zero while a row is missed (the open-loop gain, output common mode and 1 MHz third harmonic at one crossing and the output common mode at gain one at all four, listed in `signoff/pending`). `make analysis` writes
 the stage gain and power-down tables of the design notes, and `make offset-trace` the offset trace of the OTA
 schematic there (the mismatch run on the schematic and on it split into one device a finger, and the offset for each
 multi-finger device made 2 nm longer). `make predict` writes `build/predict/report.md`, the stage-equation
