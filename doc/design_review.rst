@@ -330,7 +330,8 @@ gain was then worked through by hand and by two runs on the drawn core.
      - moderate
      - Every gain candidate is also read with the OTA input at 0.72 V, and a row will hold the gain at gain four.
      - the row ``open_loop_gain_input_720`` (``loop_dm`` with the source common mode at 0.78 V) at every corner;
-       every attempt of the headroom repair was read there (design notes)
+       every attempt of the headroom repair was read there (design notes); with the programmable ladder the row
+       ``open_loop_gain_gain4`` holds it at gain four itself (62.2 dB at slow_hot_lowrc in the CI run)
    * - 35
      - A gain change whose make coincides with the edge at which pd rises would hold both selects through the
        whole power-down.
