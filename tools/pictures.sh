@@ -1,5 +1,6 @@
 #!/bin/sh
-# writes doc/plots/babad_ota_schematic.png, doc/plots/babad_fb_schematic.png and doc/plots/layout.png; needs rsvg-convert and ImageMagick
+# writes doc/plots/babad_ota_schematic.png, doc/plots/babad_fb_schematic.png, doc/plots/layout.png and, after make flow,
+# doc/plots/ctrl_layout.png; needs rsvg-convert and ImageMagick
 # (Debian's librsvg2-bin and imagemagick) and the drawn core from make layout
 set -e
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}" PDK=ihp-sg13g2
@@ -52,3 +53,27 @@ view.set_config("text-visible", "false")
 view.zoom_fit()
 view.save_image(png, 1100, 660)
 PYTHON
+
+# the controller after the stock flow, where make flow has run it
+controller=build/flow/orfs/results/ihp-sg13g2/babad_ctrl/base/6_final.gds
+if [ -s "$controller" ]; then
+  python3 - "$controller" doc/plots/ctrl_layout.png <<'PYTHON'
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1:3]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 700, 700)
+PYTHON
+else
+  echo "pictures: no routed controller in $controller, run make flow first; doc/plots/ctrl_layout.png is left as it is" >&2
+fi

@@ -157,7 +157,7 @@ committed and with its reltol and maximum step ten times smaller, and fails if t
 more. `make flow` runs the controller through the stock flow alone, as the flow bench does. `python3 tools/plots.py`
 (with matplotlib) redraws the closed-loop, step, wake-up and loop plots in `doc/plots` from the run folders that
 `signoff run` leaves, and `make pictures` (which installs rsvg-convert and ImageMagick where they are missing)
-redraws the OTA schematic and layout pictures.
+redraws the OTA and feedback-network schematics, the OTA layout and, after `make flow`, the routed controller.
 
 ## Files
 
