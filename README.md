@@ -142,7 +142,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner side by side, JOBS at a time (default all cores) with one ngspice thread each, printing one line with its verdict and figures as each bench ends (16 min 27 s with `JOBS=2` on this machine, 2026-12-26) |
+| `make typical` | netlists the cells, draws the OTA core and runs every bench of the whole driver at the typical corner side by side, JOBS at a time (default all cores) with one ngspice thread each, printing one line with its verdict and figures as each bench ends (16 min 27 s with `JOBS=2` on this machine, 2026-12-26); it exits non-zero while a row is missed at typical, as the gains bench's output common mode at gain one is (`signoff/pending`) |
 | `make test` | builds everything from source (xschem netlists, the OTA layout, the controller's standard-cell netlist, the model's OSDI, gm/ID tables), measures LU.b and the wide-metal spacing on the layout, runs pytest, writes the prediction report, then runs `signoff run` on each configuration in `signoff/` and compares the extracted capacitance of the OTA's differential node pairs (`make matching`, at most 2 %) |
 
 `.ci/run` installs what it uses and calls `make test`. `make crossings` runs the benches at four corners where the
