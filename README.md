@@ -114,8 +114,9 @@ patched into the schematic and the layout script, takes the differential margin 
 resistor at four times its length takes the model's gain-bandwidth to 39.2 MHz at slow_hot; and an off-by-one ready
 count gives 318 failures and a select that breaks before it makes 553 in the controller testbench.
 
-The whole CI run took 32 min 19 s on 8 cores, 26 min of it the driver's benches, of which the gain-change bench is
-the longest (about 14 minutes a corner, five side by side). The configuration of the drawn core ends in SIGNOFF PASS
+The whole CI run took 29 min 37 s on 8 cores, 24 min of it the driver's benches, of which the gain-change bench is
+the longest (about 14 minutes a corner, five side by side). A first run of the same circuit took 32 min 19 s with one
+bench of another run beside it for its first minutes, and gave every row the same figure. The configuration of the drawn core ends in SIGNOFF PASS
 and that of the driver in SIGNOFF OPEN, with the two output common-mode rows of gains one and four open. Every row of
 the specification is met at its five corners. The misses at the ff, 1.08 V, 125 C crossing, outside those corners,
 stand in `signoff/pending` with their figures and the attempts made on them. Every part, cell and fault of the
