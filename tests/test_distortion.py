@@ -1,10 +1,14 @@
 import math
+from functools import partial
 
 import numpy as np
 import pytest
 
 from meas import post, tolerance
 from meas.core import MeasureError, harmonic_levels, tones
+from helpers import write_table as write_digits
+
+write_table = partial(write_digits, digits=10)
 
 FREQUENCY = 1e6
 PERIOD = 1 / FREQUENCY
@@ -106,13 +110,6 @@ def test_a_tone_keeps_its_phase():
     time = uniform_time(PERIOD, PERIOD / 2000)
     (value,) = tones(time, 0.2 * np.cos(2 * np.pi * FREQUENCY * time - 0.5), FREQUENCY, 0.0, PERIOD, (1,))
     assert value == pytest.approx(0.2 * np.exp(-0.5j), abs=1e-9)
-
-
-def write_table(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{number:.10e}" for number in row) + "\n")
 
 
 RECORD_END = {"1mhz": 1.5e-6, "5mhz": 0.9e-6}

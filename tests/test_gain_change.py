@@ -5,17 +5,11 @@ import pytest
 
 from meas import post
 from meas.core import MeasureError
+from helpers import write_table
 
 HIGH = 1.08
 UP_AT, DOWN_AT = 710e-9, 1310e-9
 LOW_OUTPUT, HIGH_OUTPUT = 0.125, 0.5
-
-
-def write_table(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{number:.9e}" for number in row) + "\n")
 
 
 def output(time, tau_up=5e-9, tau_down=5e-9):

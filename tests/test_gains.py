@@ -1,10 +1,14 @@
 import math
+from functools import partial
 
 import numpy as np
 import pytest
 
 from meas import post
 from meas.core import MeasureError
+from helpers import two_pole_loop, two_pole_margin, write_table as write_digits
+
+write_table = partial(write_digits, digits=12)
 
 FREQUENCY = np.logspace(1, 9.3, 2000)
 TIME = np.linspace(0, 400e-9, 80001)
@@ -12,13 +16,6 @@ EDGE = 51e-9
 OFFSET = 3e-3
 # the input edge is taken to start where it leaves its low level by 1 %
 START = 50.01e-9
-
-
-def write_table(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{number:.12e}" for number in row) + "\n")
 
 
 def complex_columns(*vectors):
@@ -29,23 +26,9 @@ def complex_columns(*vectors):
     return columns
 
 
-def two_poles(dc_gain, first, second, frequency=FREQUENCY):
-    s = 2j * math.pi * frequency
-    return dc_gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
-
-
-def margin_of_two_poles(dc_gain, first, second):
-    low, high = 1.0, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        magnitude = dc_gain / math.sqrt((1 + (middle / first) ** 2) * (1 + (middle / second) ** 2))
-        low, high = (middle, high) if magnitude > 1 else (low, middle)
-    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second))
-
-
 def write_loop(folder, name, dc_gain, second):
     """A loop of two poles seen through an ideal voltage injection, with the OTA's own gain in the current run."""
-    loop = two_poles(dc_gain, 1e4, second)
+    loop = two_pole_loop(dc_gain, 1e4, second, FREQUENCY)
     forward = np.ones(len(FREQUENCY))
     write_table(folder / f"{name}_v.txt", ["frequency", "va", "va", "vb", "vb"],
                 np.column_stack([FREQUENCY] + complex_columns(-loop * forward, forward)))
@@ -103,8 +86,8 @@ def test_every_figure_carries_its_gain(tmp_path):
     assert figures["gain_error_pct_gain4"] == pytest.approx(0.1, rel=1e-4)
     assert figures["vin_nv_gain1"] == pytest.approx(25.0, rel=1e-6)
     assert figures["vin_nv_gain4"] == pytest.approx(12.0, rel=1e-6)
-    assert figures["pm_deg_gain1"] == pytest.approx(margin_of_two_poles(1500.0, 1e4, 150e6), abs=0.3)
-    assert figures["pm_deg_gain4"] == pytest.approx(margin_of_two_poles(1500.0, 1e4, 300e6), abs=0.3)
+    assert figures["pm_deg_gain1"] == pytest.approx(two_pole_margin(1500.0, 1e4, 150e6)[0], abs=0.3)
+    assert figures["pm_deg_gain4"] == pytest.approx(two_pole_margin(1500.0, 1e4, 300e6)[0], abs=0.3)
     assert figures["a0_db_gain1"] == pytest.approx(20 * math.log10(3 * 1200.0), abs=0.01)
     assert figures["settle_ns_gain1"] == pytest.approx(exponential_settling(4e-9, 0.003) * 1e9, rel=0.005)
     assert figures["settle_ns_gain4"] == pytest.approx(exponential_settling(4e-9, 0.001) * 1e9, rel=0.005)
@@ -115,7 +98,7 @@ def test_open_loop_gain_is_the_lower_of_zero_and_full_scale(tmp_path, dc_gains):
     both_gains(tmp_path, dc_gains=dc_gains)
     figures = post.gains(str(tmp_path))
     assert figures["a0_db_gain4"] == pytest.approx(20 * math.log10(3 * 900.0), abs=0.01)
-    assert figures["pm_deg_gain4"] == pytest.approx(margin_of_two_poles(1500.0, 1e4, 300e6), abs=0.3)
+    assert figures["pm_deg_gain4"] == pytest.approx(two_pole_margin(1500.0, 1e4, 300e6)[0], abs=0.3)
 
 
 def test_a_slow_tail_sets_the_settling(tmp_path):

@@ -18,6 +18,7 @@ from meas.core import (
     slew_rate,
     unity_frequency,
 )
+from helpers import two_pole_loop, two_pole_margin, write_table
 
 FREQUENCY = np.logspace(2, 10, 3000)
 
@@ -36,31 +37,17 @@ def test_bandwidth_needs_a_fall():
         bandwidth_3db(FREQUENCY, np.full(len(FREQUENCY), 2.0))
 
 
-def two_pole_loop(dc_gain, first, second):
-    s = 2j * math.pi * FREQUENCY
-    return dc_gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
-
-
-def expected_margin(dc_gain, first, second):
-    low, high = 1.0, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        magnitude = dc_gain / math.sqrt((1 + (middle / first) ** 2) * (1 + (middle / second) ** 2))
-        low, high = (middle, high) if magnitude > 1 else (low, middle)
-    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second)), low
-
-
 @pytest.mark.parametrize("second", [30e6, 120e6])
 def test_phase_margin_of_two_poles(second):
-    margin, crossover = phase_margin(FREQUENCY, two_pole_loop(1000.0, 30e3, second))
-    expected, expected_crossover = expected_margin(1000.0, 30e3, second)
+    margin, crossover = phase_margin(FREQUENCY, two_pole_loop(1000.0, 30e3, second, FREQUENCY))
+    expected, expected_crossover = two_pole_margin(1000.0, 30e3, second)
     assert margin == pytest.approx(expected, abs=0.3)
     assert crossover == pytest.approx(expected_crossover, rel=0.01)
 
 
 def test_phase_margin_refuses_positive_feedback():
     with pytest.raises(MeasureError):
-        phase_margin(FREQUENCY, -two_pole_loop(1000.0, 30e3, 100e6))
+        phase_margin(FREQUENCY, -two_pole_loop(1000.0, 30e3, 100e6, FREQUENCY))
 
 
 def test_phase_margin_needs_a_crossover():
@@ -161,13 +148,6 @@ def test_lowest_in_both_orders():
 
 def test_unity_frequency_of_an_integrator():
     assert unity_frequency(FREQUENCY, 1e8 / (1j * FREQUENCY)) == pytest.approx(1e8, rel=0.01)
-
-
-def write_table(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{number:.9e}" for number in row) + "\n")
 
 
 def test_read_table_joins_complex_columns(tmp_path):
