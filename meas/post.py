@@ -187,8 +187,7 @@ def held_value(time, vod, end, name):
 
 
 def gain_change(folder):
-    time, vod, sel1, sel4, ready = load(folder, "change.txt", "vod", "sel1", "sel4", "ready")
-    _, pd = load(folder, "change.txt", "pd")
+    time, vod, pd, sel1, sel4, ready = load(folder, "change.txt", "vod", "pd", "sel1", "sel4", "ready")
     threshold = pd[0] / 2
 
     # the make edges: sel4 rises for gain four, then sel1 rises again for gain one
@@ -276,9 +275,9 @@ def delivered(ivdd, pins):
 
 
 def supply(folder):
-    time, ivdd, ivocm, ipd, iinp, iinn, pd, idigital, controller_pd, clock = load(
-        folder, "supply.txt", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd", "idigital", "controller_pd", "clk")
-    selects = load(folder, "supply.txt", "isel1", "isel2", "isel4")[1:]
+    time, ivdd, ivocm, ipd, iinp, iinn, pd, idigital, controller_pd, clock, *selects = load(
+        folder, "supply.txt", "ivdd", "ivocm", "ipd", "iinp", "iinn", "pd", "idigital", "controller_pd", "clk",
+        "isel1", "isel2", "isel4")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     digital = float(os.environ.get("SIGNOFF_VDD_DIGITAL", "nan"))
 
