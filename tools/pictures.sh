@@ -25,55 +25,47 @@ for cell in babad_ota babad_fb; do
   magick "$work/$cell.png" -trim +repage -bordercolor white -border 20 -colors 16 doc/plots/${cell}_schematic.png
 done
 
-# layout, drawing layers only
-python3 - build/layout/babad_ota.gds doc/plots/layout.png <<'PYTHON'
-import os
-import sys
-
-import klayout.lay as lay
-
-gds, png = sys.argv[1:3]
-shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (31, 0), (36, 0), (128, 0)}
-hatched = {(67, 0), (126, 0), (36, 0), (31, 0)}
-view = lay.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-view.max_hier()
-layers = view.begin_layers()
-while not layers.at_end():
-    properties = layers.current()
-    source = (properties.source_layer, properties.source_datatype)
-    properties.visible = source in shown
-    if source in hatched:
-        properties.dither_pattern = 5
-    layers.next()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image(png, 1100, 660)
-PYTHON
-
-# the controller after the stock flow, where make flow has run it
+# layouts: the OTA core with its drawing layers only, and the controller after the stock flow where make flow has
+# run it, with every layer
 controller=build/flow/orfs/results/ihp-sg13g2/babad_ctrl/base/6_final.gds
+set -- build/layout/babad_ota.gds doc/plots/layout.png
 if [ -s "$controller" ]; then
-  python3 - "$controller" doc/plots/ctrl_layout.png <<'PYTHON'
-import os
-import sys
-
-import klayout.lay as lay
-
-gds, png = sys.argv[1:3]
-view = lay.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image(png, 700, 700)
-PYTHON
+  set -- "$@" "$controller" doc/plots/ctrl_layout.png
 else
   echo "pictures: no routed controller in $controller, run make flow first; doc/plots/ctrl_layout.png is left as it is" >&2
 fi
+python3 - "$@" <<'PYTHON'
+import os
+import sys
+
+import klayout.lay as lay
+
+DRAWING = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (31, 0), (36, 0), (128, 0)}
+HATCHED = {(67, 0), (126, 0), (36, 0), (31, 0)}
+
+
+def render(gds, png, size, shown=None):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    if shown is not None:
+        layers = view.begin_layers()
+        while not layers.at_end():
+            properties = layers.current()
+            source = (properties.source_layer, properties.source_datatype)
+            properties.visible = source in shown
+            if source in HATCHED:
+                properties.dither_pattern = 5
+            layers.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, *size)
+
+
+render(sys.argv[1], sys.argv[2], (1100, 660), DRAWING)
+if len(sys.argv) > 3:
+    render(sys.argv[3], sys.argv[4], (700, 700))
+PYTHON
