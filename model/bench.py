@@ -275,10 +275,9 @@ def transistor_runs(folder, header, netlist):
 def transistor_gain_one(folder, header, netlist):
     """Closed-loop bandwidth of the transistors at gain one, and the run's wall time.
 
-    The gain-one switch of the ladder sits between two capacitors, so its channel has no dc path but leakage.
-    From a cold start Newton fails there and ngspice falls back to a transient op, which leaves the channel
-    elsewhere (0.66 V against 0.38 V at slow_cold, where the switch is then nearly off). The op therefore starts
-    from the ladder of the model's gain-one op and from the rest of the transistors' gain-four op.
+    From a cold start Newton can fail at gain one (at typical gmin and source stepping both do), and ngspice then
+    falls back to a transient op, which run() refuses for an ac run. The op therefore starts from the ladder of the
+    model's gain-one op and from the rest of the transistors' gain-four op.
     """
     start = node_voltages(os.path.join(folder, "transistor_ac_gain4_nodes.txt"), "xdut.")
     start.update(node_voltages(os.path.join(folder, "model_ac_gain1_nodes.txt"), "xdut.xfb."))
