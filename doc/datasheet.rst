@@ -25,7 +25,7 @@ Ports
      - 1.08 V to 1.32 V, vss is the substrate
    * - inp, inn
      - input
-     - differential input, common mode 0.75 V, full scale ±0.25 V at the pins
+     - differential input, common mode 0.75 V, full scale ±0.5 V / g at the pins (±0.25 V at gain two)
    * - outp, outn
      - output
      - outp - outn = g (inp - inn) with g = 1, 2 or 4, 1 pF each
@@ -77,7 +77,9 @@ In operation the output common mode is held at vocm by the common-mode feedback 
 the selected gain times the input at the pins. With ``pd`` high the bias lines are clamped, every path from vdd to vss is opened by a
 short-channel device, and the outputs float. Each output then follows the opposite input through Rf and Rin, so the
 differential output in power-down is minus the input. After ``pd`` falls the bias starts in under 70 ns and the
-output settles to 0.1 % of its final value in under 90 ns at every corner.
+output settles to 0.1 % of its final value in under 90 ns at every corner at gain two. At gain four it settles more
+slowly and takes longer than 90 ns at the slow corners, because its feedback factor is one fifth; the wake bench
+runs at gain two alone.
 
 The controller samples ``en`` through two flip-flops. ``pd`` is a register and follows the synchronised enable,
 inverted, so it falls on the third rising clock edge after ``en`` rises. A counter runs while ``pd`` is low and

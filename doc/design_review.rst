@@ -421,3 +421,21 @@ measured on the landed design, 36 by single changes to the schematic and 39 by a
      - A mended crossing becomes a row of the project at its case, by the row's ``at`` key; a crossing that is
        not mended stays listed.
      - ff, 1.08 V, 125 C is not mended and stays in ``signoff/pending``; no crossing was mended in this round
+
+Review of the datasheet at the programmable gain
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The 90 ns wake-up and ±0.25 V input full scale were given for every gain; gain four settles later and clips.
+     - moderate
+     - Both narrowed to gain two; full scale ±0.5 V / g.
+     - none; wake bench at gain two
